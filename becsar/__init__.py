@@ -1,0 +1,1 @@
+"""Measurements and error budget of the becsar converter."""
