@@ -24,6 +24,12 @@ def coherent(samples, signal_bin=None):
 
     power = np.abs(np.fft.rfft(record - record.mean())) ** 2
     power[0] = 0.0
+    # The Nyquist bin of an even record has no mirror image, so it is halved to weigh
+    # power like every other bin.
+    if record.size % 2 == 0:
+        power[-1] /= 2
+    if not power.any():
+        raise ValueError("the record is constant, so it holds no tone")
     if signal_bin is None:
         signal_bin = int(np.argmax(power))
     if not 0 < signal_bin < power.size:

@@ -1,0 +1,29 @@
+NGSPICE   ?= ngspice
+BUILD     := build
+COSIM_DIR := $(BUILD)/cosim
+COSIM_SO  := $(COSIM_DIR)/sar_cosim.so
+RTL       := rtl/sar_cosim.sv rtl/sar_logic.sv
+VERILATOR_FLAGS := --top-module sar_cosim -Wall
+
+.PHONY: build cosim test clean-cosim
+
+build: cosim
+
+test: build
+	python3 -m pytest -q
+
+# COSIM LIBRARY
+# vlnggen names its output after an argument ending in .v, so .sv sources give .so and
+# _obj_dir in the working folder. It also exits 0 on failure. It therefore runs in a clean
+# folder, and the library is checked for and renamed.
+cosim: $(COSIM_SO)
+
+$(COSIM_SO): $(RTL)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && $(NGSPICE) -- vlnggen $(VERILATOR_FLAGS) $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1
+	test -f $(COSIM_DIR)/.so || { cat $(COSIM_DIR)/vlnggen.log; exit 1; }
+	mv $(COSIM_DIR)/.so $@
+
+clean-cosim:
+	rm -rf $(COSIM_DIR)
