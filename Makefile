@@ -5,7 +5,12 @@ COSIM_SO  := $(COSIM_DIR)/sar_cosim.so
 RTL       := rtl/sar_cosim.sv rtl/sar_logic.sv
 VERILATOR_FLAGS := --top-module sar_cosim -Wall
 
-.PHONY: build cosim test clean-cosim
+CORNER    ?= tt
+CONFIG    := signoff/becsar.toml
+BENCHES   := decision offset noise sampler dc_codes sine
+EXTRA     := cdac_step
+
+.PHONY: build cosim test clean-cosim signoff $(BENCHES) $(EXTRA)
 
 build: cosim
 
@@ -27,3 +32,15 @@ $(COSIM_SO): $(RTL)
 
 clean-cosim:
 	rm -rf $(COSIM_DIR)
+
+# BENCHES AT ONE CORNER
+# make offset CORNER=ss_cold; signoff sim prints every figure and is no sign-off
+$(BENCHES): build
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --out $(BUILD)/sim/$@
+
+$(EXTRA):
+	signoff sim benches/extra.toml $@ --corner $(CORNER) --out $(BUILD)/sim/$@
+
+# SIGN-OFF
+signoff: build
+	signoff run $(CONFIG)

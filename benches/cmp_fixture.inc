@@ -1,0 +1,22 @@
+* SUPPLY
+vvdd vdd 0 {vdd}
+
+* INPUT NETWORK
+* Each input reaches a node with the array's capacitance through 50 ohm and a switch that is
+* left on, so kickback lands on a real node behind a real impedance.
+rinp inp_drive inp_switch 50
+rinn inn_drive inn_switch 50
+xswitchp inp_switch vdd inp 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.96 pd=25.16 ps=30.19
+xswitchn inn_switch vdd inn 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.96 pd=25.16 ps=30.19
+xarrayp inp 0 sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 $ one MIM as large as a side of the array
+xarrayn inn 0 sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 $ one MIM as large as a side of the array
+
+* CLOCK AND ENABLE
+vclk clk_source 0 pulse(0 {vdd} {tstart} 100p 100p {tclk/2-100p} {tclk})
+rclk clk_source clk 50
+ven en_source 0 {vdd}
+ren en_source en 1k
+
+* COMPARATOR
+xdut inp inn clk en q qb vdd 0 comparator
+cflop q 0 2f $ input of the flip-flop that registers q

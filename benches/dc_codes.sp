@@ -1,0 +1,68 @@
+* becsar dc_codes: adc_core with the conversion logic at the eight DC levels
+.include $ROOT/cells/comparator.spice
+.include $ROOT/cells/adc_core.spice
+.include $ROOT/benches/logic_cosim.inc
+
+.param vcm=0.6
+.param tclk={200n/12}
+.param tstart=20n
+
+* SUPPLIES
+vvdd vdd 0 {vdd}
+vvref vref_source 0 1.2
+rref vref_source vref 10
+
+* CLOCK AND RESET
+vclk clk_source 0 pulse(0 {vdd} {tstart} 100p 100p {tclk/2-100p} {tclk})
+rclk clk_source clk 50
+vrst rst_n 0 pwl(0 0 {tstart-5n} 0 {tstart-4.9n} {vdd})
+
+* INPUTS
+* One level per conversion, changed 100 ns before its track phase starts. The ninth
+* conversion only reads out the eighth code.
+vinp inp_source 0 pwl(0 {vcm-0.525}
++ 120n {vcm-0.525} 121n {vcm-0.375} 320n {vcm-0.375} 321n {vcm-0.225}
++ 520n {vcm-0.225} 521n {vcm-0.075} 720n {vcm-0.075} 721n {vcm+0.075}
++ 920n {vcm+0.075} 921n {vcm+0.225} 1120n {vcm+0.225} 1121n {vcm+0.375}
++ 1320n {vcm+0.375} 1321n {vcm+0.525})
+vinn inn_source 0 pwl(0 {vcm+0.525}
++ 120n {vcm+0.525} 121n {vcm+0.375} 320n {vcm+0.375} 321n {vcm+0.225}
++ 520n {vcm+0.225} 521n {vcm+0.075} 720n {vcm+0.075} 721n {vcm-0.075}
++ 920n {vcm-0.075} 921n {vcm-0.225} 1120n {vcm-0.225} 1121n {vcm-0.375}
++ 1320n {vcm-0.375} 1321n {vcm-0.525})
+rinp inp_source vinp 50
+rinn inn_source vinn 50
+
+* CONVERTER AND LOGIC
+xadc vinp vinn vref vdd 0 clk sample en
++ dacp8 dacp7 dacp6 dacp5 dacp4 dacp3 dacp2 dacp1 dacp0
++ dacn8 dacn7 dacn6 dacn5 dacn4 dacn3 dacn2 dacn1 dacn0 q adc_core
+xlogic clk rst_n q sample en
++ dacp8 dacp7 dacp6 dacp5 dacp4 dacp3 dacp2 dacp1 dacp0
++ dacn8 dacn7 dacn6 dacn5 dacn4 dacn3 dacn2 dacn1 dacn0
++ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid vdd 0 sar_logic_cosim
+
+.control
+set num_threads=1
+save v(vdd) v(valid) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
+tran 100p 1840n
+
+* CODES
+* data of conversion n is read in the middle of cycle 0 of conversion n+1, while valid is high
+let half = 0.5*v(vdd)
+let code = 512*(v(data9) gt half) + 256*(v(data8) gt half) + 128*(v(data7) gt half)
+let code = code + 64*(v(data6) gt half) + 32*(v(data5) gt half) + 16*(v(data4) gt half)
+let code = code + 8*(v(data3) gt half) + 4*(v(data2) gt half) + 2*(v(data1) gt half) + (v(data0) gt half)
+let strobe = v(valid) gt half
+linearize code strobe
+let level = 0
+while level < 8
+  let index = floor((20e-9 + 200e-9*(level + 1) + 8.333e-9)/100e-12 + 0.5)
+  let code_read = code[index]
+  let strobe_read = strobe[index]
+  echo "code_$&level = $&code_read"
+  echo "valid_$&level = $&strobe_read"
+  let level = level + 1
+end
+.endc
+.end

@@ -1,0 +1,112 @@
+* becsar decision: clk1 edge to q, alternating +-1 mV, then a 1 uV decision
+.include $ROOT/cells/comparator.spice
+.include $ROOT/benches/cmp_fixture.inc
+
+.param vcm=0.6
+.param tclk={200n/12}
+.param tstart=2n
+
+* INPUTS
+* The differential input steps just after each capture edge and is -1 mV, +1 mV, -1 mV and
+* +1 uV in cycles 0 to 3. Cycle 0 puts the latch at q low, so cycles 1 and 2 give both edges.
+.param tstep1={tstart+0.5*tclk+0.3n}
+.param tstep2={tstart+1.5*tclk+0.3n}
+.param tstep3={tstart+2.5*tclk+0.3n}
+vinp inp_drive 0 pwl(0 {vcm-0.5m} {tstep1} {vcm-0.5m} {tstep1+100p} {vcm+0.5m}
++ {tstep2} {vcm+0.5m} {tstep2+100p} {vcm-0.5m} {tstep3} {vcm-0.5m} {tstep3+100p} {vcm+0.5u})
+vinn inn_drive 0 pwl(0 {vcm+0.5m} {tstep1} {vcm+0.5m} {tstep1+100p} {vcm-0.5m}
++ {tstep2} {vcm-0.5m} {tstep2+100p} {vcm+0.5m} {tstep3} {vcm+0.5m} {tstep3+100p} {vcm-0.5u})
+
+* VT REFERENCES
+* Device parameters inside the cells are out of reach once signoff renumbers them, so lone
+* copies of the pair and tail devices are biased at node voltages taken from the transient,
+* and their operating point gives vth and vdsat.
+vpairmid_s pairmid_s 0 1.5
+vpairmid_g pairmid_g 0 {vcm}
+vpairmid_d pairmid_d 0 1.2
+xpairmid pairmid_d pairmid_g pairmid_s vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=8 ad=2.32 as=2.90 pd=18.32 ps=22.90
+vpairedge_s pairedge_s 0 1.5
+vpairedge_g pairedge_g 0 {vcm}
+vpairedge_d pairedge_d 0 1.2
+xpairedge pairedge_d pairedge_g pairedge_s vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=8 ad=2.32 as=2.90 pd=18.32 ps=22.90
+vtailmid_d tailmid_d 0 1.5
+xtailmid tailmid_d 0 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+.control
+set num_threads=1
+save v(vdd) v(clk) v(q) v(inp) v(inn) v(xdut.clk1b) v(xdut.clk2b) v(xdut.outp) v(xdut.outn)
++ v(xdut.xcore.tail) v(xdut.xcore.sp) v(xdut.xcore.sn)
+tran 5p 62n
+
+let half = 0.5*v(vdd)[0]
+let vddnow = v(vdd)[0]
+
+* EDGES
+* A failed measure keeps the old value, so the q edges start at zero and the check below
+* rejects them.
+let q_rise1 = 0
+let q_fall2 = 0
+meas tran clk_rise1 when v(clk)=$&half rise=2
+meas tran clk_rise2 when v(clk)=$&half rise=3
+meas tran clk_capture3 when v(clk)=$&half fall=4
+meas tran q_rise1 when v(q)=$&half rise=1 from=$&clk_rise1
+meas tran q_fall2 when v(q)=$&half fall=1 from=$&clk_rise2
+let t_rise = q_rise1 - clk_rise1
+let t_fall = q_fall2 - clk_rise2
+if t_rise > 0 & t_fall > 0 & t_rise < 8n & t_fall < 8n
+  let t_decide = 1e9*max(t_rise, t_fall)
+  let t_rise_ns = 1e9*t_rise
+  let t_fall_ns = 1e9*t_fall
+  echo "t_rise_ns = $&t_rise_ns"
+  echo "t_fall_ns = $&t_fall_ns"
+  echo "t_decide_ns = $&t_decide"
+else
+  echo "decision edges missing or out of order"
+end
+
+* UNRESOLVED DECISION
+let q_capture3 = 0.5*vddnow
+meas tran q_capture3 find v(q) at=$&clk_capture3
+let q_rail_margin = min(abs(q_capture3), abs(vddnow - q_capture3))
+echo "q_rail_margin_v = $&q_rail_margin"
+
+* INTEGRATION OPERATING POINT
+meas tran clk1b_edge when v(xdut.clk1b)=$&half fall=2
+meas tran clk2b_edge when v(xdut.clk2b)=$&half fall=2
+let t_mid = 0.5*(clk1b_edge + clk2b_edge)
+let t_int_ns = 1e9*(clk2b_edge - clk1b_edge)
+echo "t_int_ns = $&t_int_ns"
+meas tran tail_mid find v(xdut.xcore.tail) at=$&t_mid
+meas tran sn_mid find v(xdut.xcore.sn) at=$&t_mid
+meas tran clk1b_mid find v(xdut.clk1b) at=$&t_mid
+meas tran tail_edge find v(xdut.xcore.tail) at=$&clk2b_edge
+meas tran sn_edge find v(xdut.xcore.sn) at=$&clk2b_edge
+meas tran outp_edge find v(xdut.outp) at=$&clk2b_edge
+meas tran outn_edge find v(xdut.outn) at=$&clk2b_edge
+meas tran inp_edge find v(inp) at=$&clk1b_edge
+meas tran inn_edge find v(inn) at=$&clk1b_edge
+alter vpairmid_s dc = $&tail_mid
+alter vpairmid_d dc = $&sn_mid
+alter vpairedge_s dc = $&tail_edge
+alter vpairedge_d dc = $&sn_edge
+alter vtailmid_d dc = $&tail_mid
+set transient = $curplot
+op
+let reference = abs(@m.xpairmid.msky130_fd_pr__pfet_01v8_lvt[vth])
+set vth_pair_mid = $&reference
+let reference = abs(@m.xpairedge.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+set vdsat_pair_edge = $&reference
+let reference = abs(@m.xtailmid.msky130_fd_pr__pfet_01v8[vth])
+set vth_tail = $&reference
+setplot $transient
+let pair_vov = tail_mid - inp_edge - $vth_pair_mid
+let tail_vov = vddnow - clk1b_mid - $vth_tail
+let pair_vsd_margin = tail_edge - sn_edge - $vdsat_pair_edge
+* pregain is the output difference at the clk2 edge over the input difference at the clk1 edge.
+let pregain = (outp_edge - outn_edge)/(inp_edge - inn_edge)
+echo "pair_vov_v = $&pair_vov"
+echo "tail_vov_v = $&tail_vov"
+echo "pair_vsd_margin_v = $&pair_vsd_margin"
+echo "pregain = $&pregain"
+.endc
+.end

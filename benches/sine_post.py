@@ -1,0 +1,22 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from becsar import runlog, spectrum  # noqa: E402
+
+SAMPLES = 64
+SIGNAL_BIN = 31
+
+log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+codes = runlog.indexed(log, "code", SAMPLES)
+strobes = runlog.indexed(log, "valid", SAMPLES)
+if min(strobes) < 1:
+    sys.exit(f"valid was low when code {strobes.index(min(strobes))} was read")
+if min(codes) <= 0 or max(codes) >= 1023:
+    print(f"# the record clips: codes span {min(codes):.0f} to {max(codes):.0f}")
+
+result = spectrum.coherent(codes, signal_bin=SIGNAL_BIN)
+print(f"sndr_db = {result.sndr_db:.2f}")
+print(f"sfdr_db = {result.sfdr_db:.2f}")
+print(f"enob = {result.enob:.2f}")

@@ -1,0 +1,34 @@
+.subckt cmp_core inp inn clk1b clk2b outp outn vdd vss
+
+* TAIL
+xtail tail clk1b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ long channel limits the current at vcm 0.1 V, keeping the pair out of deep triode
+
+* INPUT PAIR
+* The pair is cross-wired, so the inn device feeds the outp side and outp wins when inp is higher.
+xinp sn inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=8 ad=2.32 as=2.90 pd=18.32 ps=22.90 $ lvt for headroom at vcm 0.6 V, width for gm and noise
+xinn sp inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=8 ad=2.32 as=2.90 pd=18.32 ps=22.90 $ matches xinp
+
+* LATCH
+* Wide latch PMOS keep sp and sn low, which keeps the pair saturated longer at low common mode,
+* and their area sets most of the common-mode-dependent offset.
+xlatchpp outp outn sp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ width for headroom and offset shift
+xlatchpn outn outp sn vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ matches xlatchpp
+xlatchnp outp outn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ pull-down against the wide PMOS, l for matching
+xlatchnn outn outp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ matches xlatchnp
+
+* RESET
+xresetp outp clk1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears 150 fF well within the reset phase
+xresetn outn clk1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xresetp
+
+* REGENERATION TAILS
+xboostp sp clk2b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.90 pd=18.32 ps=22.90 $ pulls sp to vdd within 50 ps of clk2b
+xboostn sn clk2b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.90 pd=18.32 ps=22.90 $ matches xboostp
+
+* WIRE LOADS
+cw_inp inp vss 2f $ 25 um of met2 from the array
+cw_inn inn vss 2f $ 25 um of met2 from the array
+cw_clk1b clk1b vss 2f $ 20 um of met1 across the core
+cw_clk2b clk2b vss 2f $ 20 um of met1 along both tails
+cw_outp outp vss 2f $ 20 um of met1 across the latch to the SR latch
+cw_outn outn vss 2f $ 20 um of met1 across the latch to the SR latch
+.ends cmp_core
