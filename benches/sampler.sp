@@ -1,4 +1,4 @@
-* becsar sampler: tracking SNDR, switch resistance, top-plate parasitic, hold droop, body junctions
+* becsar sampler: tracking SNDR, switch resistance, top-plate parasitic, hold droop, body junctions, device stress
 
 * The record samples every 45 ns (25 ns tracking, 20 ns hold) instead of every 200 ns to keep
 * the run short. Seven cycles in 64 samples put fin at 2.4306 MHz, 0.4% above 31/64 of 5 MS/s.
@@ -61,6 +61,7 @@ vdn dn_source 0 0
 rdn dn_source dn 200
 
 * SAMPLER UNDER TEST
+* The run starts while tracking, so the boosted nodes start from a charged boost capacitor.
 xswitchp vinp topp sample vdd 0 sample_switch
 xswitchn vinn topn sample vdd 0 sample_switch
 xdacp topp vinp sample dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 vref vdd 0 cdac
@@ -68,28 +69,53 @@ xdacn topn vinn sample dn dn dn dn dn dn dn dn dn vref vdd 0 cdac
 * comparator input pair
 ccomparatorp topp 0 20f
 ccomparatorn topn 0 20f
+.ic v(xswitchp.boost)={1.2+vdd} v(xswitchp.gate)={1.2+vdd} v(xswitchp.pgate)=1.2
+.ic v(xswitchn.boost)={vdd} v(xswitchn.gate)={vdd} v(xswitchn.pgate)=0
 
 * RESISTANCE SWEEP
-* A separate switch, tracking, with its top held 1 mV above vin.
-vron_in ron_in 0 0.6
-vron_probe ron_top ron_in 1m
-vron_sample ron_sample 0 {vdd}
-xswitchron ron_in ron_top ron_sample vdd 0 sample_switch
+* Two further switches track from 20 ns with their top plates held 1 mV above and 1 mV below
+* a slow ramp of vin. The boost only exists in a transient, so the sweep is a 100 ns ramp
+* inside the main run, and the difference of the two currents cancels the displacement
+* current of the switch capacitances.
+vron_in ron_in 0 pwl(0 0 30n 0 130n 1.2)
+vron_above ron_above ron_in 1m
+vron_below ron_below ron_in -1m
+vron_sample ron_sample 0 pwl(0 0 20n 0 {20n+edge} {vdd})
+xswitchabove ron_in ron_above ron_sample vdd 0 sample_switch
+xswitchbelow ron_in ron_below ron_sample vdd 0 sample_switch
 
 .control
 set num_threads=1
 
+* TRANSIENT
+save v(topp) v(topn) v(vinp) v(vinn) v(vdd) v(vref) v(sample) i(vron_above) i(vron_below)
+foreach side p n
+  save v(xswitch{$side}.gate) v(xswitch{$side}.boost) v(xswitch{$side}.bottom)
+  save v(xswitch{$side}.pgate) v(xswitch{$side}.gate_mid) v(xswitch{$side}.hold)
+  save v(xswitch{$side}.ground)
+end
+tran 0.1n 3363n 0 0.2n
+
 * SWITCH RESISTANCE
-dc vron_in 0 1.2 0.01
-let ron = 1m/abs(i(vron_probe))
-meas dc ron_max_ohm max ron
-if ron_max_ohm > 0
+let conductance = (i(vron_below) - i(vron_above))/2m
+meas tran conductance_min min conductance from=31n to=129n
+if conductance_min > 0
+  let ron_max_ohm = 1/conductance_min
   echo "ron_max_ohm = $&ron_max_ohm"
 end
 
-* TRANSIENT
-save v(topp) v(topn) v(vinp) v(vinn) v(vdd) v(vref) v(xswitchp.nbody) v(xswitchp.nwell) v(xswitchn.nbody) v(xswitchn.nwell)
-tran 0.1n 3363n 0 0.2n
+* TURN-OFF
+* From sample at half vdd to the gate within 0.4 V of vin, at the second conversion, which
+* has a charged boost capacitor and a full-scale input on the p side.
+meas tran vin_high find v(vinp) at=224n
+let gate_off = vin_high + 0.4
+let vdd_half = 0.5*vecmax(v(vdd))
+meas tran sample_fall when v(sample)=$&vdd_half fall=1 td=210n
+meas tran gate_fall when v(xswitchp.gate)=$&gate_off fall=1 td=210n
+let turn_off_ps = 1e12*(gate_fall - sample_fall)
+if turn_off_ps > 0
+  echo "turn_off_ps = $&turn_off_ps"
+end
 
 * FULL SCALE AND ATTENUATION
 meas tran held_top_p find v(topp) at=33n
@@ -123,33 +149,64 @@ end
 echo "droop_lsb = $&droop_lsb"
 
 * BODY JUNCTIONS
-* Forward bias of the n-diffusion to p-well, p-diffusion to n-well, p-well to deep n-well
-* and n-well to substrate junctions of both switches.
-let forward = v(xswitchp.nbody) - v(vinp)
-let next = v(xswitchp.nbody) - v(topp)
-let forward = 0.5*(forward + next + abs(forward - next))
-let next = v(vinp) - v(xswitchp.nwell)
-let forward = 0.5*(forward + next + abs(forward - next))
-let next = v(topp) - v(xswitchp.nwell)
-let forward = 0.5*(forward + next + abs(forward - next))
-let next = v(xswitchp.nbody) - v(vdd)
-let forward = 0.5*(forward + next + abs(forward - next))
-let next = -v(xswitchp.nwell)
-let forward = 0.5*(forward + next + abs(forward - next))
-let next = v(xswitchn.nbody) - v(vinn)
-let forward = 0.5*(forward + next + abs(forward - next))
-let next = v(xswitchn.nbody) - v(topn)
-let forward = 0.5*(forward + next + abs(forward - next))
-let next = v(vinn) - v(xswitchn.nwell)
-let forward = 0.5*(forward + next + abs(forward - next))
-let next = v(topn) - v(xswitchn.nwell)
-let forward = 0.5*(forward + next + abs(forward - next))
-let next = v(xswitchn.nbody) - v(vdd)
-let forward = 0.5*(forward + next + abs(forward - next))
-let next = -v(xswitchn.nwell)
-let forward = 0.5*(forward + next + abs(forward - next))
-let junction_fwd_mv = 1000*vecmax(forward)
+* The first conversion starts from a forced operating point, so this and the stress figure
+* are taken from the second conversion on, which begins with a full-scale step.
+* Forward bias of every junction whose two sides can move apart: n-diffusion to p-well,
+* p-well to deep n-well, p-diffusion to the n-well on the boosted plate and to the n-well
+* of xmpr, the boosted n-well to substrate, and n-diffusion on internal nodes to substrate.
+let forward = -v(vdd)
+foreach side p n
+  let vin = v(vin{$side})
+  let top = v(top{$side})
+  let body = v(xswitch{$side}.bottom)
+  let boost = v(xswitch{$side}.boost)
+  let forward = 0.5*(forward + (body - vin) + abs(forward - (body - vin)))
+  let forward = 0.5*(forward + (body - top) + abs(forward - (body - top)))
+  let forward = 0.5*(forward + (body - v(vdd)) + abs(forward - (body - v(vdd))))
+  let forward = 0.5*(forward + (v(vdd) - boost) + abs(forward - (v(vdd) - boost)))
+  let forward = 0.5*(forward + (v(xswitch{$side}.gate) - boost) + abs(forward - (v(xswitch{$side}.gate) - boost)))
+  let forward = 0.5*(forward + (v(xswitch{$side}.pgate) - v(vdd)) + abs(forward - (v(xswitch{$side}.pgate) - v(vdd))))
+  let forward = 0.5*(forward - boost + abs(forward + boost))
+  let forward = 0.5*(forward - v(xswitch{$side}.bottom) + abs(forward + v(xswitch{$side}.bottom)))
+  let forward = 0.5*(forward - v(xswitch{$side}.gate) + abs(forward + v(xswitch{$side}.gate)))
+  let forward = 0.5*(forward - v(xswitch{$side}.pgate) + abs(forward + v(xswitch{$side}.pgate)))
+end
+meas tran forward_max max forward from=200n
+let junction_fwd_mv = 1000*forward_max
 echo "junction_fwd_mv = $&junction_fwd_mv"
+
+* DEVICE STRESS
+* Largest gate-source, gate-drain or drain-source voltage of any device. Devices on the rails
+* alone see vdd, which starts the search.
+let stress = v(vdd)
+foreach side p n
+  let vin = v(vin{$side})
+  let top = v(top{$side})
+  let gate = v(xswitch{$side}.gate)
+  let boost = v(xswitch{$side}.boost)
+  let bottom = v(xswitch{$side}.bottom)
+  let pgate = v(xswitch{$side}.pgate)
+  let middle = v(xswitch{$side}.gate_mid)
+  let late = v(xswitch{$side}.ground)
+  let stress = 0.5*(stress + abs(gate - vin) + abs(stress - abs(gate - vin)))
+  let stress = 0.5*(stress + abs(gate - top) + abs(stress - abs(gate - top)))
+  let stress = 0.5*(stress + abs(top - vin) + abs(stress - abs(top - vin)))
+  let stress = 0.5*(stress + abs(gate - v(vdd)) + abs(stress - abs(gate - v(vdd))))
+  let stress = 0.5*(stress + abs(boost - v(vdd)) + abs(stress - abs(boost - v(vdd))))
+  let stress = 0.5*(stress + abs(gate - boost) + abs(stress - abs(gate - boost)))
+  let stress = 0.5*(stress + abs(pgate - gate) + abs(stress - abs(pgate - gate)))
+  let stress = 0.5*(stress + abs(pgate - boost) + abs(stress - abs(pgate - boost)))
+  let stress = 0.5*(stress + abs(pgate - bottom) + abs(stress - abs(pgate - bottom)))
+  let stress = 0.5*(stress + abs(gate - bottom) + abs(stress - abs(gate - bottom)))
+  let stress = 0.5*(stress + abs(bottom - vin) + abs(stress - abs(bottom - vin)))
+  let stress = 0.5*(stress + abs(v(sample) - pgate) + abs(stress - abs(v(sample) - pgate)))
+  let stress = 0.5*(stress + abs(v(sample) - bottom) + abs(stress - abs(v(sample) - bottom)))
+  let stress = 0.5*(stress + abs(late - bottom) + abs(stress - abs(late - bottom)))
+  let stress = 0.5*(stress + abs(gate - middle) + abs(stress - abs(gate - middle)))
+  let stress = 0.5*(stress + abs(v(vdd) - middle) + abs(stress - abs(v(vdd) - middle)))
+end
+meas tran stress_max_v max stress from=200n
+echo "stress_max_v = $&stress_max_v"
 
 * HELD RECORD
 * capture at first + (k + 2) period, as in the parameters above
