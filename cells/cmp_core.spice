@@ -5,8 +5,11 @@ xtail tail clk1b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.
 
 * INPUT PAIR
 * The pair is cross-wired, so the inn device feeds the outp side and outp wins when inp is higher.
-xinp sn inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=8 ad=2.32 as=2.90 pd=18.32 ps=22.90 $ lvt for headroom at vcm 0.6 V, width for gm and noise
-xinn sp inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=8 ad=2.32 as=2.90 pd=18.32 ps=22.90 $ matches xinp
+* The pair is drawn at l=0.5, where the lvt threshold is clearly higher than at 0.35, and the
+* latch PMOS stay at 0.35. That keeps the pair saturated longer at low common mode, where a pair in
+* triode passes the latch PMOS threshold mismatch straight into its current split.
+xinp sn inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ lvt for headroom at vcm 0.6 V, l for threshold above the latch PMOS, gate area near 6 um2 for the top-plate parasitic
+xinn sp inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ matches xinp
 
 * LATCH
 * Wide latch PMOS keep sp and sn low, which keeps the pair saturated longer at low common mode,

@@ -3,9 +3,10 @@
 Each entry is a failure met while designing, with its cause and the fix or its state. Figures
 name the bench and corner that gave them, all on the schematic with `signoff sim`.
 
-## Sampler distortion at ss_cold (open)
+## Sampler distortion of the transmission gate
 
-The sampler-only SNDR misses its own row of 64 dB at ss_cold and at tt.
+The first sampling switch was a transmission gate, and its sampler-only SNDR missed the row
+of 64 dB at ss_cold and at tt.
 
 - Cause: the switch PMOS releases a channel charge that is not linear in vin, because the lvt
   device turns off below about 0.4 V. At ss_cold and 1.62 V the NMOS stops conducting above
@@ -24,13 +25,25 @@ The sampler-only SNDR misses its own row of 64 dB at ss_cold and at tt.
   | E | D with the bodies released after the NMOS opens | 63.9 dB |
   | F | E with a 10 um PMOS | 62.3 dB |
 
-- At ss_cold, E gives 47.0 dB (51.5 dB at a low input frequency). A 40 um PMOS (G) gives
-  51.2 dB at ss_cold but 55.5 dB at tt and Cp/Ctot of 8.42 % at ff_hot, which fails its row.
-  A 90 um NMOS (H) gives 45.4 dB at ss_cold.
-- State: E is kept, 63.6 dB at tt, 47.0 dB at ss_cold, 68.5 dB at ff_hot. No transmission
-  gate size meets both corners. A bootstrapped NMOS switch is the likely fix and changes the
-  architecture, so it needs the same review before it lands. The row stays in the pending
-  list with these figures.
+- At ss_cold, E gave 47.0 dB (51.5 dB at a low input frequency). A 40 um PMOS gave 51.2 dB at
+  ss_cold but 55.5 dB at tt and Cp/Ctot of 8.42 % at ff_hot. A 90 um NMOS gave 45.4 dB.
+- Fix: a bootstrapped NMOS switch whose body is the bottom plate of the boost capacitor. It
+  gives 69.2 dB at tt, 70.3 dB at ss_cold and 84.3 dB at ff_hot (`sampler`, schematic). The
+  change to the architecture is in the design review.
+
+## Bootstrapped switch
+
+- The first bootstrap left the capacitor pair floating at the hold edge. It collapsed and
+  pulled the bottom plate to -0.6 V, with 12 dB at ss_cold and 971 mV of junction forward
+  bias. The bottom plate is now grounded from the falling edge of `sample`.
+- A body driven through its own boosted NMOS forward-biased by 1.0 V. The body is now the
+  bottom plate itself, released about 1 ns after tracking starts.
+- A pull-up of the PMOS gate node that was gated by the boosted gate fought the boost at the
+  start of tracking, lost 11 % of the charge and forward-biased the charging PMOS. The pull-up
+  now takes `sample` directly.
+- Open: `stress_max_v` is 2.06 V at ff_hot against 1.98 V, from two edge transients of about
+  4 % (the PMOS gate node overshoots vdd at the rising edge of `sample`, and the bottom plate
+  dips to -55 mV while the gate charges). It is 1.96 V at tt and 1.98 V at ss_cold.
 
 ## Kit diodes in transient
 
@@ -49,3 +62,55 @@ counter now resets to zero and holds the coming cycle.
 
 When d_cosim cannot load its library, ngspice only warns and every logic output stays low.
 The converter benches read `valid` beside each code and fail when it is low.
+
+## Comparator bench fixture
+
+- The kit's MIM `mult` scales only the mismatch draw, so w=l=1 with mult=512 gave 2.6 fF in
+  place of the array's 1.4 pF. The fixture uses one MIM of 26.3 by 26.3 um (1.40 pF at tt).
+- The offset search started from the operating point, where the SR latch settles at mid-rail.
+  Its loading read as a false offset of 0.3 to 0.8 mV. The deck now sets q low and qb high
+  with `.ic`.
+
+## Comparator clk2 delay and tail
+
+- The skewed delay chain was first wired backwards. It delayed the reset edge instead of the
+  clk1 edge, and with long devices clk2b never released. The weak devices now sit where only
+  the falling clk1b edge is delayed.
+- The first tail (6/0.15) was too strong. The pair ran in deep triode at 0.1 V and the
+  estimated shift sigma was about 14 mV. A 3/0.5 tail replaced it.
+- Both comparator outputs rise to about 1 V before they split, so the SR latch shows q and qb
+  high for a moment and a rising q edge reads early. `decision` reports the slower falling
+  edge, which is a true decision.
+
+## Comparator offset shift and noise at low common mode (open)
+
+The offset shift between 0.6 V and 0.1 V misses its limit of 1.5 mV on the worst of 30
+samples, and the noise at ff_hot misses 0.8 mV at 0.1 V and at the floor.
+
+- Cause: at 0.1 V the pair's source sits at about vcm + |Vt| + Vov, and the latch sources must
+  sit |Vt| above the outputs, so the pair enters triode once the outputs have risen 0.1 to
+  0.2 V. The latch PMOS Vt mismatch (about 3.3 mV a device at 32/0.35) then moves sp and sn
+  and unbalances the pair current directly, with a weight that differs between the two
+  common modes. At ss_cold the regeneration tails' current-factor mismatch, referred through
+  1/pre-gain, takes over.
+- Attempts, worst 30-sample shift at tt / ss_cold / ff_hot in mV (`offset`, schematic):
+
+  | attempt | change | worst shift | noise at ff_hot, 0.1 V |
+  |---|---|---|---|
+  | 1 | first cut, tail 6/0.15, latch PMOS 4/0.35 | 4.9 (tt, 5 samples) | |
+  | 2 | latch PMOS 16, then 32 um, clk2 tails 16 um | 2.32 / 2.66 / 4.96 | |
+  | 3 | pair 16/0.35 and a slower chain | 3.03 / 2.49 / 6.32 | 0.96 mV |
+  | 4 | pair 12/0.5, a higher lvt threshold for headroom at 0.1 V | 2.05 / 3.10 / 2.98 | 0.85 mV |
+  | 5 | attempt 4 with latch PMOS 48 um | 2.42 / 3.52 / 2.03 | |
+  | 6 | attempt 4 with a flatter delay chain (t_int 0.99 / 0.77 / 0.67 ns) | 1.83 / 1.95 / 4.03 | |
+  | 7 | attempt 4 with lvt regeneration tails | 1.95 / 2.32 / 8.13 | |
+
+- Rejected without a full run: the latch PMOS body on its source or on the tail node, which
+  collapses the pre-gain to 0.2 to 1.2, and clk2 earlier than about 0.3 ns.
+- State: attempt 4 is kept, because it has the lowest worst corner (3.10 mV). More integration
+  time helps ss_cold and noise but hurts ff_hot, where it removes a 1/G term at 0.6 V that
+  partly cancels the triode term at 0.1 V. The rows stay in the pending list with these
+  figures.
+- Note that the sigma that `signoff sim` prints is that of the magnitude of the shift. The
+  sigma of the signed shift is 1.5 to 1.9 times larger, and that is the one the budget's
+  0.4 mV target means.
