@@ -30,8 +30,9 @@ save v(vdd) v(q)
 set range = 0.05
 set tread = 9n
 set range_hit = 0
-* 45 mV is the last decision's common mode at tt, 1.2 V Cp/(Ctot+Cp) with the attenuation units
-set search_vcm = ( 0.6 0.1 0.045 0.6 )
+* 15 mV is the last decision's common mode, 0.6 V (Cp + Cg)/(Ctot + Cp) less the hold
+* pedestal of the sampling switch, which gives 12 to 17 mV over the corners
+set search_vcm = ( 0.6 0.1 0.015 0.6 )
 set search_plant = ( 0 0 0 2m )
 
 * BINARY SEARCH

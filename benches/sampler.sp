@@ -84,6 +84,10 @@ vron_sample ron_sample 0 pwl(0 0 20n 0 {20n+edge} {vdd})
 xswitchabove ron_in ron_above ron_sample vdd 0 sample_switch
 xswitchbelow ron_in ron_below ron_sample vdd 0 sample_switch
 
+* At ngspice's default tolerances the simulator's own error sets the SNDR near 65 to 70 dB
+* and understates the stress, so the tolerances are tightened here.
+.options reltol=1e-5
+
 .control
 set num_threads=1
 
@@ -188,6 +192,7 @@ foreach side p n
   let pgate = v(xswitch{$side}.pgate)
   let middle = v(xswitch{$side}.gate_mid)
   let late = v(xswitch{$side}.ground)
+  let hold = v(xswitch{$side}.hold)
   let stress = 0.5*(stress + abs(gate - vin) + abs(stress - abs(gate - vin)))
   let stress = 0.5*(stress + abs(gate - top) + abs(stress - abs(gate - top)))
   let stress = 0.5*(stress + abs(top - vin) + abs(stress - abs(top - vin)))
@@ -204,8 +209,12 @@ foreach side p n
   let stress = 0.5*(stress + abs(late - bottom) + abs(stress - abs(late - bottom)))
   let stress = 0.5*(stress + abs(gate - middle) + abs(stress - abs(gate - middle)))
   let stress = 0.5*(stress + abs(v(vdd) - middle) + abs(stress - abs(v(vdd) - middle)))
+  let stress = 0.5*(stress + abs(pgate - v(vdd)) + abs(stress - abs(pgate - v(vdd))))
+  let stress = 0.5*(stress + abs(hold - middle) + abs(stress - abs(hold - middle)))
+  let stress = 0.5*(stress + abs(bottom) + abs(stress - abs(bottom)))
 end
-meas tran stress_max_v max stress from=200n
+meas tran stress_peak max stress from=200n
+let stress_max_v = stress_peak
 echo "stress_max_v = $&stress_max_v"
 
 * HELD RECORD

@@ -42,7 +42,7 @@ xb5ap d5_b d5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.2
 xb5bn gate5 d5_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ drives the bottom-plate inverter within 100 ps
 xb5bp gate5 d5_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the n width
 xo5n bottom5 gate5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ scaled with the weight, 0.5 LSB in the 8.3 ns window at ss_cold
-xo5p bottom5 gate5 vref_group vref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt with 1.2 V of gate drive, scaled with the weight
+xo5p bottom5 gate5 vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt with 1.2 V of gate drive, scaled with the weight
 xc5 top bottom5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=32 m=32 $ 32 units of 1 by 1 um
 cb5 bottom5 vss 3.2f $ bottom plate to substrate
 cw_d5 d5 vss 2f $ 20 um of met1 from the logic
@@ -53,7 +53,7 @@ xb4ap d4_b d4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.2
 xb4bn gate4 d4_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ drives the bottom-plate inverter within 100 ps
 xb4bp gate4 d4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the n width
 xo4n bottom4 gate4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ scaled with the weight, 0.5 LSB in the 8.3 ns window at ss_cold
-xo4p bottom4 gate4 vref vref sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lvt with 1.2 V of gate drive, scaled with the weight
+xo4p bottom4 gate4 vref_group vref sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lvt with 1.2 V of gate drive, scaled with the weight
 xc4 top bottom4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=16 m=16 $ 16 units of 1 by 1 um
 cb4 bottom4 vss 1.6f $ bottom plate to substrate
 cw_d4 d4 vss 2f $ 20 um of met1 from the logic
@@ -75,7 +75,7 @@ xb2ap d2_b d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.2
 xb2bn gate2 d2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ drives the bottom-plate inverter within 100 ps
 xb2bp gate2 d2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the n width
 xo2n bottom2 gate2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ scaled with the weight, 0.5 LSB in the 8.3 ns window at ss_cold
-xo2p bottom2 gate2 vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt with 1.2 V of gate drive, scaled with the weight
+xo2p bottom2 gate2 vref_group vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt with 1.2 V of gate drive, scaled with the weight
 xc2 top bottom2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=4 m=4 $ 4 units of 1 by 1 um
 cb2 bottom2 vss 0.4f $ bottom plate to substrate
 cw_d2 d2 vss 2f $ 20 um of met1 from the logic
@@ -106,11 +106,13 @@ cw_d0 d0 vss 2f $ 20 um of met1 from the logic
 xcdummy top vref sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1 m=1
 
 * ATTENUATION UNITS
-* Weight 32 (6.25%, near the Cp/Ctot of 6.2% that the sampler bench gives at tt) tracks vin
-* instead of vref, so the sampled input
-* sees the same attenuation as the DAC steps. With Cg on vin, the held top voltage is
+* Weights 16 and 2 (18 units, 3.5 %) track vin instead of vref, so the sampled input sees
+* the same attenuation as the DAC steps. With Cg on vin, the held top voltage is
 * (vin (Ctot - Cg + Cp) + vref Cg) / (Ctot + Cp), while a full DAC swing moves it by
-* vref Ctot / (Ctot + Cp). Setting Cg = Cp makes full scale exactly 2 vref.
+* vref Ctot / (Ctot + Cp), so full scale is 2 vref Ctot / (Ctot - Cg + Cp). The switch's
+* charge injection also falls by about 1.6 % of vin across the range, which widens full scale
+* by the same share, so Cg sits about 1.8 % of Ctot below the largest Cp/Ctot (5.3 % at
+* ff_hot) and full scale stays at or above 2.4 Vpp at every corner.
 xt1n track_b sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel, the vin switches open after the top switch
 xt1p track_b sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ long channel, same delay
 xt2n track track_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel, same delay
@@ -128,10 +130,12 @@ xr1n release sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 
 xr2n release late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xr3n block release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ drives one gate
 xr3p block release vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the n width
-xgroup vref_group block vref vref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the driver PMOS, so the series pair settles well inside 8.3 ns
+xgroup vref_group block vref vref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wider than the three driver PMOS together, so the series pair settles well inside 8.3 ns
 
-xv5n bottom5 track vin vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weight 32 tracks with a time constant near that of the top plate
-xv5p bottom5 track_b vin vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=1.16 as=1.16 pd=5.16 ps=7.16 $ lvt, conducts near 0.8 V at ss_cold
+xv4n bottom4 track vin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ width in proportion to the weight, time constant near that of the top plate
+xv4p bottom4 track_b vin vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, conducts near 0.8 V at ss_cold
+xv2n bottom2 track vin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xv2p bottom2 track_b vin vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter of weight 16
 
 * PARASITICS
 * The MIM model has no parasitic to substrate, so it is added here from the Magic tech file
