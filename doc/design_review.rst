@@ -32,8 +32,8 @@ Findings on the plan
      - A plain transmission gate at ss_cold and 1.62 V reaches 2.4 kohm near 0.8 V, which
        limits the sampler alone to about 42 dB.
      - serious
-     - lvt PMOS, regular NMOS in deep n-well, both bodies follow vin while tracking and
-       return to the rails in hold. Sized at ss_cold with the array at cap high.
+     - First lvt PMOS with both bodies following vin, which still gave 47 dB at ss_cold.
+       The switch is now a bootstrapped NMOS (A4 below).
      - ``sampler`` at every corner, printing ``sndr_db`` and ``ron_max_ohm``, with
        project rows. ``sine`` at tt.
    * - DR3
@@ -102,16 +102,17 @@ Changes to the architecture
      - The top-plate parasitic attenuates the DAC steps but not the sampled input, so
        full scale is 2.4 Vpp times Ctot/(Ctot+Cp) and inputs near 1.2 V clip.
      - moderate
-     - During tracking the bottom plates of a group of weights totalling about Cp sample
-       vin, and return to vref after the top switch opens and before the first
-       comparison. ``cdac`` gains the ports ``vin`` and ``sample`` for this.
-     - ``sampler`` prints the full scale. ``dc_codes`` prints the code span error.
+     - During tracking the bottom plates of weights 16 and 2 sample vin, and return to vref
+       after the top switch opens and before the first comparison. ``cdac`` gains the
+       ports ``vin`` and ``sample`` for this. The group is set so that full scale stays at
+       or above 2.4 Vpp at every corner.
+     - ``sampler`` prints ``full_scale_vpp``. ``dc_codes`` prints the code span error.
    * - A2
      - Bodies that follow vin from the moment the switch closes forward-bias their
        junctions when vin steps by 1.2 V against the held top plate.
      - moderate
-     - The bodies stay at the rails until the top plate has reached vin, a few ns after
-       ``sample`` rises, and then follow vin.
+     - The switch body is released from vss about 1 ns after ``sample`` rises, once the
+       top plate has followed the step, and then follows vin.
      - ``sampler`` prints ``junction_fwd_mv`` for a full-scale step, with a project row.
    * - A3
      - A hold test with the DAC idle never brings a top plate near the floor, so it misses
@@ -120,3 +121,79 @@ Changes to the architecture
      - The hold bench steps one side's DAC until its top plate reaches the floor, with vin
        at 0 V and 1.2 V.
      - ``droop_lsb`` of ``sampler``.
+   * - A4
+     - The transmission gate of DR2 gives 47 dB sampler-only SNDR at ss_cold against the
+       64 dB target, because its PMOS carries the top of the range with a charge that is
+       not linear in vin. No size met both ss_cold and tt.
+     - serious
+     - A bootstrapped regular-Vt NMOS in deep n-well, whose body is the bottom plate of the
+       boost capacitor. The gate discharges through a cascode held at vdd.
+     - ``sampler`` at every corner, with the rows of DR2, DR5, DR6 and A2.
+
+Review of the bootstrapped switch
+---------------------------------
+
+The bootstrapped switch of A4 was reviewed in the same way. The findings below come from
+sampler runs at the three corners and at extra crossings (ss at 1.98 V and -40 C, ff at
+1.62 V and 105 C), with default and tightened simulator tolerances.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Devices of the bootstrap see more than 1.98 V. At the sampling edge the gate is
+       discharged while the boost plate is still near vdd plus a falling bottom plate, so
+       the lvt gate PMOS sees 2.17 to 2.20 V at ss with 1.98 V. The rising edge of
+       ``sample`` kicks the PMOS gate node about 80 mV above vdd.
+     - serious
+     - None yet. The row ``switch_stress`` stays in the pending list with its figure.
+     - ``stress_max_v`` of ``sampler``, with a project row at every corner.
+   * - R2
+     - At ngspice's default tolerances the sampler SNDR moved from 69 to 84 dB at tt when
+       the tolerances were tightened, and the stress read low.
+     - moderate
+     - ``sampler`` runs with reltol of 1e-5.
+     - ``sampler``.
+   * - R3
+     - The stress search left out the PMOS gate node against vdd, the discharge device's
+       gate and the bottom plate's pull-down.
+     - moderate
+     - Those terms are in the search.
+     - ``stress_max_v`` of ``sampler``.
+   * - R4
+     - The attenuation group of 32 units was set for the transmission gate's Cp and gave a
+       full scale of 2.47 to 2.50 Vpp with the new switch.
+     - moderate
+     - The group is now weights 16 and 2.
+     - ``full_scale_vpp`` of ``sampler``.
+   * - R5
+     - The hold pedestal and the attenuation group move the last decision's common mode
+       well below the 45 mV that the comparator floor rows tested.
+     - moderate
+     - The floor rows and the floor search of ``offset`` run at 15 mV, the common mode
+       estimated from the sampler's Cp and pedestal.
+     - Project rows of ``decision``, ``offset`` and ``noise`` at the floor.
+   * - R6
+     - The largest Ron is 40 ohm at ff with 1.62 V and 105 C, not at ss_cold where the
+       switch was sized. SNDR there was still 71 dB.
+     - moderate
+     - None needed for the rows. The crossing belongs to the model's Ron tables.
+     - The crossing runs, open in the pending list.
+   * - R7
+     - The comparator fixture left its input switch on, so kickback decayed through 50 ohm
+       instead of landing on a floating top plate.
+     - moderate
+     - The fixture's switch opens 0.5 ns before each clk1 edge and closes after the capture
+       edge.
+     - ``decision``, ``offset`` and ``noise``.
+   * - R8
+     - The sign-off corners leave out ss at high supply, where R1 is worst.
+     - minor
+     - None yet.
+     - The crossing runs, open in the pending list.

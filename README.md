@@ -20,7 +20,42 @@ clock cycles a conversion.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the CI sign-off run (`signoff run signoff/becsar.toml`) of
+2026-12-25, on the schematic netlists with junction areas and estimated wire loads. No block
+is drawn yet, so no figure is extracted.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| decision time, vcm 0.1 and 0.6 V | 2.0 ns | 1.04 | 1.41 | 0.91 | met |
+| offset shift, worst of 30 samples | 1.5 mV | 1.78 | 2.98 | 3.59 | open |
+| input noise, vcm 0.1 and 0.6 V, .noise estimate | 0.8 mV rms | 0.60 | 0.55 | 0.85 | open |
+| codes at eight DC levels against the endpoint fit | 2 LSB | 0.00 | 0.71 | 0.57 | met |
+| SNDR, transistors, 2.42 MHz at -1 dBFS | 55 dB | 61.2 | | | met |
+| SFDR, same record | | 70.1 | | | |
+| power from vdd and vref at 5 MS/s | 0.4 mW | 0.076 | | | met |
+| SNDR, model | 55 dB | | | | not built |
+
+Rows of our own, on the same run:
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| sampler-only SNDR | 64 dB | 83.9 | 88.4 | 73.9 | met |
+| Cp/Ctot | 8 % | 4.1 | 3.2 | 5.3 | met |
+| full scale | | 2.43 Vpp | 2.45 Vpp | 2.42 Vpp | |
+| hold droop | 0.25 LSB | 0.0003 | 0.00004 | 0.075 | met |
+| body junction forward bias | 300 mV | 122 | 155 | 145 | met |
+| switch device stress | 1.98 V | 2.02 | 2.06 | 2.06 | open |
+| decision time, vcm 0.3 V and 15 mV floor | 2.0 ns | 1.05 | 1.40 | 0.91 | met |
+| noise, vcm 0.3 V and 15 mV floor | 0.8 mV rms | 0.69 | 0.51 | 0.97 | open |
+| offset shift to the floor, worst of 30 | 1.5 mV | 2.76 | 3.47 | 5.79 | open |
+
+Open rows stand in `signoff/pending` with their reasons, and `doc/failures.md` keeps the
+attempts made on them.
+
+
+## CI time
+
+CI_TIME
 
 ## Running it
 

@@ -41,9 +41,15 @@ of 64 dB at ss_cold and at tt.
 - A pull-up of the PMOS gate node that was gated by the boosted gate fought the boost at the
   start of tracking, lost 11 % of the charge and forward-biased the charging PMOS. The pull-up
   now takes `sample` directly.
-- Open: `stress_max_v` is 2.06 V at ff_hot against 1.98 V, from two edge transients of about
-  4 % (the PMOS gate node overshoots vdd at the rising edge of `sample`, and the bottom plate
-  dips to -55 mV while the gate charges). It is 1.96 V at tt and 1.98 V at ss_cold.
+- At ngspice's default tolerances the sampler SNDR was set by the simulator's own error
+  (69 dB at tt, 84 dB with reltol of 1e-5), and the stress read low. The bench now runs with
+  reltol of 1e-5.
+- The attenuation group of 32 units had been set for the transmission gate's Cp and gave
+  2.47 to 2.50 Vpp of full scale with the bootstrapped switch. Weights 16 and 2 now give
+  2.42 to 2.45 Vpp.
+- Open: `stress_max_v` is 2.06 V at ss_cold and ff_hot and 2.02 V at tt against 1.98 V. At
+  the sampling edge the gate PMOS sees the boost plate while the gate discharges, and the
+  rising edge of `sample` kicks its gate node about 80 mV above vdd.
 
 ## Kit diodes in transient
 
@@ -107,7 +113,9 @@ samples, and the noise at ff_hot misses 0.8 mV at 0.1 V and at the floor.
 
 - Rejected without a full run: the latch PMOS body on its source or on the tail node, which
   collapses the pre-gain to 0.2 to 1.2, and clk2 earlier than about 0.3 ns.
-- State: attempt 4 is kept, because it has the lowest worst corner (3.10 mV). More integration
+- State: attempt 4 is kept, because it has the lowest worst corner (3.10 mV). Once the
+  fixture's input switch opened during decisions, so that kickback lands on a floating node,
+  the same circuit reads 1.78 / 2.98 / 3.59 mV in the CI sign-off run. More integration
   time helps ss_cold and noise but hurts ff_hot, where it removes a 1/G term at 0.6 V that
   partly cancels the triode term at 0.1 V. The rows stay in the pending list with these
   figures.
