@@ -4,23 +4,26 @@
 .param vcm=0.6
 
 * INPUTS
-* One level per conversion, changed 100 ns before its track phase starts. The ninth
-* conversion only reads out the eighth code.
+* One level per conversion, changed 100 ns before its track phase starts: the eight levels,
+* then +1.15 V and -1.15 V to check that codes near full scale do not clip. The eleventh
+* conversion only reads out the tenth code.
 vinp inp_source 0 pwl(0 {vcm-0.525}
 + 120n {vcm-0.525} 121n {vcm-0.375} 320n {vcm-0.375} 321n {vcm-0.225}
 + 520n {vcm-0.225} 521n {vcm-0.075} 720n {vcm-0.075} 721n {vcm+0.075}
 + 920n {vcm+0.075} 921n {vcm+0.225} 1120n {vcm+0.225} 1121n {vcm+0.375}
-+ 1320n {vcm+0.375} 1321n {vcm+0.525})
++ 1320n {vcm+0.375} 1321n {vcm+0.525} 1520n {vcm+0.525} 1521n {vcm+0.575}
++ 1720n {vcm+0.575} 1721n {vcm-0.575})
 vinn inn_source 0 pwl(0 {vcm+0.525}
 + 120n {vcm+0.525} 121n {vcm+0.375} 320n {vcm+0.375} 321n {vcm+0.225}
 + 520n {vcm+0.225} 521n {vcm+0.075} 720n {vcm+0.075} 721n {vcm-0.075}
 + 920n {vcm-0.075} 921n {vcm-0.225} 1120n {vcm-0.225} 1121n {vcm-0.375}
-+ 1320n {vcm-0.375} 1321n {vcm-0.525})
++ 1320n {vcm-0.375} 1321n {vcm-0.525} 1520n {vcm-0.525} 1521n {vcm-0.575}
++ 1720n {vcm-0.575} 1721n {vcm+0.575})
 
 .control
 set num_threads=1
 save v(vdd) v(valid) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
-tran 100p 1840n
+tran 100p 2040n
 
 * CODES
 * data of conversion n is read in the middle of cycle 0 of conversion n+1, while valid is high
@@ -31,7 +34,7 @@ let code = code + 8*(v(data3) gt half) + 4*(v(data2) gt half) + 2*(v(data1) gt h
 let strobe = v(valid) gt half
 linearize code strobe
 let level = 0
-while level < 8
+while level < 10
   let index = floor((20e-9 + 200e-9*(level + 1) + 8.333e-9)/100e-12 + 0.5)
   let code_read = code[index]
   let strobe_read = strobe[index]

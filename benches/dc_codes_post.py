@@ -6,17 +6,25 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from becsar import linearity, runlog  # noqa: E402
 
 LEVELS_V = [-1.05, -0.75, -0.45, -0.15, 0.15, 0.45, 0.75, 1.05]
+NEAR_FULL_SCALE_V = [1.15, -1.15]
 
 log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-codes = runlog.indexed(log, "code", len(LEVELS_V))
-strobes = runlog.indexed(log, "valid", len(LEVELS_V))
+count = len(LEVELS_V) + len(NEAR_FULL_SCALE_V)
+codes = runlog.indexed(log, "code", count)
+strobes = runlog.indexed(log, "valid", count)
 if min(strobes) < 1:
     sys.exit(f"valid was low when code {strobes.index(min(strobes))} was read")
 
-ideal = [linearity.ideal_code(level) for level in LEVELS_V]
-for level, code, expected in zip(LEVELS_V, codes, ideal):
+levels = LEVELS_V + NEAR_FULL_SCALE_V
+ideal = [linearity.ideal_code(level) for level in levels]
+for level, code, expected in zip(levels, codes, ideal):
     print(f"# {level:+.2f} V: code {code:.0f}, ideal {expected}")
 
-print(f"max_dev_lsb = {linearity.endpoint_deviation(LEVELS_V, codes):.3f}")
-print(f"span_error_lsb = {(codes[-1] - codes[0]) - (ideal[-1] - ideal[0]):.0f}")
-print(f"midscale_error_lsb = {(codes[3] + codes[4]) / 2 - 512:.1f}")
+dc_codes = codes[: len(LEVELS_V)]
+full_scale_codes = codes[len(LEVELS_V):]
+clipped = sum(code <= 0 or code >= 1023 for code in full_scale_codes)
+print(f"max_dev_lsb = {linearity.endpoint_deviation(LEVELS_V, dc_codes):.3f}")
+print(f"full_scale_clipped = {clipped}")
+print(f"full_scale_error_lsb = {max(abs(c - e) for c, e in zip(full_scale_codes, ideal[len(LEVELS_V):])):.0f}")
+print(f"span_error_lsb = {(dc_codes[-1] - dc_codes[0]) - (ideal[len(LEVELS_V) - 1] - ideal[0]):.0f}")
+print(f"midscale_error_lsb = {(dc_codes[3] + dc_codes[4]) / 2 - 512:.1f}")

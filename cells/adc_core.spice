@@ -16,6 +16,6 @@ xcomparator topp topn clk en q qb vdd vss comparator
 * REFERENCE DECOUPLING
 * 2 x 10 pF holds vref within a few mV while an MSB step takes its charge, and the 10 ohm
 * source recharges it in a few hundred ps
-xdecouple1 vref vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 mult=1
-xdecouple2 vref vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 mult=1
+xdecouple1 vref vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 mult=1 $ about 10 pF
+xdecouple2 vref vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 mult=1 $ about 10 pF
 .ends adc_core

@@ -102,8 +102,8 @@ xc0 top bottom0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1 m=1 $ 1 unit of 1 by 1
 cb0 bottom0 vss 0.1f $ bottom plate to substrate
 cw_d0 d0 vss 2f $ 20 um of met1 from the logic
 
-* dummy unit
-xcdummy top vref sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1 m=1
+* DUMMY UNIT
+xcdummy top vref sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1 m=1 $ one unit, so each side totals 512
 
 * ATTENUATION UNITS
 * Weights 16 and 2 (18 units, 3.5 %) track vin instead of vref, so the sampled input sees

@@ -106,7 +106,8 @@ Changes to the architecture
        after the top switch opens and before the first comparison. ``cdac`` gains the
        ports ``vin`` and ``sample`` for this. The group is set so that full scale stays at
        or above 2.4 Vpp at every corner.
-     - ``sampler`` prints ``full_scale_vpp``. ``dc_codes`` prints the code span error.
+     - ``sampler`` prints ``full_scale_vpp``. ``dc_codes`` converts +1.15 V and -1.15 V,
+       with a project row that neither code clips.
    * - A2
      - Bodies that follow vin from the moment the switch closes forward-bias their
        junctions when vin steps by 1.2 V against the held top plate.

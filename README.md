@@ -41,7 +41,8 @@ Rows of our own, on the same run:
 |---|---|---|---|---|---|
 | sampler-only SNDR | 64 dB | 83.9 | 88.4 | 73.9 | met |
 | Cp/Ctot | 8 % | 4.1 | 3.2 | 5.3 | met |
-| full scale | | 2.43 Vpp | 2.45 Vpp | 2.42 Vpp | |
+| full scale, sampler bench | | 2.43 Vpp | 2.45 Vpp | 2.42 Vpp | |
+| codes at +-1.15 V that clip | 0 | 0 | 0 | 0 | met |
 | hold droop | 0.25 LSB | 0.0003 | 0.00004 | 0.075 | met |
 | body junction forward bias | 300 mV | 122 | 155 | 145 | met |
 | switch device stress | 1.98 V | 2.02 | 2.06 | 2.06 | open |
@@ -55,7 +56,23 @@ attempts made on them.
 
 ## CI time
 
-CI_TIME
+The CI run of 2026-12-25 on an 8-core machine took 412 s from a clean clone, of which the
+sign-off run took 401 s. Its bench runs add up to 21.1 CPU minutes, as printed by
+`benches/run_times.py` at the end of CI (each ngspice run is single-threaded, so its wall time
+stands for its CPU time):
+
+| bench | runs | CPU minutes |
+|---|---|---|
+| offset | 93 | 9.5 |
+| sine | 1 | 5.5 |
+| sampler | 3 | 3.3 |
+| dc_codes | 3 | 2.2 |
+| decision | 12 | 0.4 |
+| noise | 12 | 0.1 |
+| total | 124 | 21.1 |
+
+The same sign-off run, held to two cores with `taskset -c 0,1`, took 654 s. This is the case
+of a 2-core CI machine, which must finish within 120 minutes.
 
 ## Running it
 
