@@ -53,30 +53,10 @@ Rows of our own, on the same run:
 Open rows stand in `signoff/pending` with their reasons, and `doc/failures.md` keeps the
 attempts made on them.
 
-
-## CI time
-
-The CI run of 2026-12-25 on an 8-core machine took 412 s from a clean clone, of which the
-sign-off run took 401 s. Its bench runs add up to 21.1 CPU minutes, as printed by
-`benches/run_times.py` at the end of CI (each ngspice run is single-threaded, so its wall time
-stands for its CPU time):
-
-| bench | runs | CPU minutes |
-|---|---|---|
-| offset | 93 | 9.5 |
-| sine | 1 | 5.5 |
-| sampler | 3 | 3.3 |
-| dc_codes | 3 | 2.2 |
-| decision | 12 | 0.4 |
-| noise | 12 | 0.1 |
-| total | 124 | 21.1 |
-
-The same sign-off run, held to two cores with `taskset -c 0,1`, took 654 s. This is the case
-of a 2-core CI machine, which must finish within 120 minutes.
-
 ## Running it
 
-The main job converts the eight DC levels with the whole converter on transistors at tt:
+The main job converts the eight DC levels, and two near full scale, with the whole converter
+on transistors at tt:
 
     make dc_codes
 
@@ -86,6 +66,27 @@ The tests of the project's own measurements and logic:
 
 `make build` compiles the conversion logic for d_cosim. `make NAME CORNER=ss_cold` runs one
 bench at one corner, and `make signoff` runs the whole sign-off.
+
+## CI time
+
+The CI run of 2026-12-25 on an 8-core machine took 403 s from a clean clone, of which the
+sign-off run took 393 s. Its bench runs add up to 20.7 CPU minutes, as printed by
+`benches/run_times.py` at the end of CI (each ngspice run is single-threaded, so its wall time
+stands for its CPU time):
+
+| bench | runs | CPU minutes |
+|---|---|---|
+| offset | 93 | 9.2 |
+| sine | 1 | 5.4 |
+| sampler | 3 | 3.2 |
+| dc_codes | 3 | 2.4 |
+| decision | 12 | 0.4 |
+| noise | 12 | 0.1 |
+| total | 124 | 20.7 |
+
+A sign-off run held to two cores with `taskset -c 0,1` took 654 s. It ran the same day on the
+commit before `dc_codes` gained its two conversions near full scale, which add about 0.2 CPU
+minutes. This is the case of a 2-core CI machine, which must finish within 120 minutes.
 
 ## Tools
 
