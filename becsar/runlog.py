@@ -31,3 +31,16 @@ def indexed(path, name, count):
     if extra:
         raise ValueError(f"{path}: {name}_{extra[0]} is beyond the {count} expected")
     return [values[index] for index in range(count)]
+
+
+def converter_codes(path, count):
+    """Codes echoed by a converter deck as `code_N`, each with its `valid_N` read beside it.
+
+    A code read while valid was low is no conversion result, so it fails.
+    """
+    codes = indexed(path, "code", count)
+    strobes = indexed(path, "valid", count)
+    for index, strobe in enumerate(strobes):
+        if strobe < 1:
+            raise ValueError(f"{path}: valid was low when code_{index} was read")
+    return codes

@@ -10,10 +10,7 @@ NEAR_FULL_SCALE_V = [1.15, -1.15]
 
 log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
 count = len(LEVELS_V) + len(NEAR_FULL_SCALE_V)
-codes = runlog.indexed(log, "code", count)
-strobes = runlog.indexed(log, "valid", count)
-if min(strobes) < 1:
-    sys.exit(f"valid was low when code {strobes.index(min(strobes))} was read")
+codes = runlog.converter_codes(log, count)
 
 levels = LEVELS_V + NEAR_FULL_SCALE_V
 ideal = [linearity.ideal_code(level) for level in levels]

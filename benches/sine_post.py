@@ -9,10 +9,7 @@ SAMPLES = 64
 SIGNAL_BIN = 31
 
 log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-codes = runlog.indexed(log, "code", SAMPLES)
-strobes = runlog.indexed(log, "valid", SAMPLES)
-if min(strobes) < 1:
-    sys.exit(f"valid was low when code {strobes.index(min(strobes))} was read")
+codes = runlog.converter_codes(log, SAMPLES)
 if min(codes) <= 0 or max(codes) >= 1023:
     print(f"# the record clips: codes span {min(codes):.0f} to {max(codes):.0f}")
 

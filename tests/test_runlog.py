@@ -52,3 +52,15 @@ def test_index_beyond_count_fails(tmp_path):
 def test_missing_log_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         runlog.indexed(tmp_path / "absent.log", "code", 1)
+
+
+def test_converter_codes_need_valid_beside_each(tmp_path):
+    path = write(tmp_path, "code_0 = 64\nvalid_0 = 1\ncode_1 = 960\nvalid_1 = 1\n")
+    assert runlog.converter_codes(path, 2) == [64.0, 960.0]
+
+
+def test_code_read_while_valid_low_fails_in_either_position(tmp_path):
+    for first, second in ((0, 1), (1, 0)):
+        path = write(tmp_path, f"code_0 = 64\nvalid_0 = {first}\ncode_1 = 960\nvalid_1 = {second}\n")
+        with pytest.raises(ValueError, match=f"code_{first}"):
+            runlog.converter_codes(path, 2)
