@@ -48,3 +48,9 @@ def endpoint_deviation(inputs, codes):
 
     line = y[0] + (y[-1] - y[0]) * (x - x[0]) / (x[-1] - x[0])
     return float(np.max(np.abs(y - line)))
+
+
+def clipped(codes):
+    """How many codes sit at either end of the range, 0 or 1023."""
+    values = np.asarray(codes, dtype=float)
+    return int(np.count_nonzero((values <= 0) | (values >= CODES - 1)))

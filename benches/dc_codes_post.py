@@ -17,11 +17,11 @@ ideal = [linearity.ideal_code(level) for level in levels]
 for level, code, expected in zip(levels, codes, ideal):
     print(f"# {level:+.2f} V: code {code:.0f}, ideal {expected}")
 
-dc_codes = codes[: len(LEVELS_V)]
-full_scale_codes = codes[len(LEVELS_V):]
-clipped = sum(code <= 0 or code >= 1023 for code in full_scale_codes)
+dc_codes, full_scale_codes = codes[: len(LEVELS_V)], codes[len(LEVELS_V):]
+dc_ideal, full_scale_ideal = ideal[: len(LEVELS_V)], ideal[len(LEVELS_V):]
+full_scale_error = max(abs(code - expected) for code, expected in zip(full_scale_codes, full_scale_ideal))
 print(f"max_dev_lsb = {linearity.endpoint_deviation(LEVELS_V, dc_codes):.3f}")
-print(f"full_scale_clipped = {clipped}")
-print(f"full_scale_error_lsb = {max(abs(c - e) for c, e in zip(full_scale_codes, ideal[len(LEVELS_V):])):.0f}")
-print(f"span_error_lsb = {(dc_codes[-1] - dc_codes[0]) - (ideal[len(LEVELS_V) - 1] - ideal[0]):.0f}")
+print(f"full_scale_clipped = {linearity.clipped(full_scale_codes)}")
+print(f"full_scale_error_lsb = {full_scale_error:.0f}")
+print(f"span_error_lsb = {(dc_codes[-1] - dc_codes[0]) - (dc_ideal[-1] - dc_ideal[0]):.0f}")
 print(f"midscale_error_lsb = {(dc_codes[3] + dc_codes[4]) / 2 - 512:.1f}")

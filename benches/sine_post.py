@@ -3,14 +3,14 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from becsar import runlog, spectrum  # noqa: E402
+from becsar import linearity, runlog, spectrum  # noqa: E402
 
 SAMPLES = 64
 SIGNAL_BIN = 31
 
 log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
 codes = runlog.converter_codes(log, SAMPLES)
-if min(codes) <= 0 or max(codes) >= 1023:
+if linearity.clipped(codes):
     print(f"# the record clips: codes span {min(codes):.0f} to {max(codes):.0f}")
 
 result = spectrum.coherent(codes, signal_bin=SIGNAL_BIN)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from becsar.linearity import endpoint_deviation, ideal_code
+from becsar.linearity import clipped, endpoint_deviation, ideal_code
 
 LSB = 2.4 / 1024
 LEVELS = np.array([-1.05, -0.75, -0.45, -0.15, 0.15, 0.45, 0.75, 1.05])
@@ -91,3 +91,9 @@ def test_unsorted_inputs():
 def test_bad_inputs_raise(inputs, codes, message):
     with pytest.raises(ValueError, match=message):
         endpoint_deviation(inputs, codes)
+
+
+def test_clipped_counts_both_ends_and_nothing_inside():
+    assert clipped([0, 1, 512, 1022, 1023]) == 2
+    assert clipped([1023, 5, 0]) == 2
+    assert clipped([1, 1022]) == 0
