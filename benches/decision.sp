@@ -34,23 +34,28 @@ xtailmid tailmid_d 0 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 p
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(q) v(inp) v(inn) v(xdut.clk1b) v(xdut.clk2b) v(xdut.outp) v(xdut.outn)
-+ v(xdut.xcore.tail) v(xdut.xcore.sp) v(xdut.xcore.sn)
+source $ROOT/benches/cmp_trim.ngs
+save v(vdd) v(clk) v(q) v(qb) v(inp) v(inn) v(inp_drive) v(inn_drive) v(xdut.clk1b) v(xdut.clk2b)
++ v(xdut.outp) v(xdut.outn) v(xdut.xcore.tail) v(xdut.xcore.sp) v(xdut.xcore.sn)
 tran 5p 62n
 
 let half = 0.5*v(vdd)[0]
 let vddnow = v(vdd)[0]
+let qdiff = v(q) - v(qb)
 
 * EDGES
-* A failed measure keeps the old value, so the q edges start at zero and the check below
+* Both comparator outputs rise above the SR latch's trip point before they split, so q alone
+* can show an early glitch. Each decision is taken where q and qb have separated by vdd/2.
+* A failed measure keeps the old value, so the edges start at zero and the check below
 * rejects them.
 let q_rise1 = 0
 let q_fall2 = 0
 meas tran clk_rise1 when v(clk)=$&half rise=2
 meas tran clk_rise2 when v(clk)=$&half rise=3
 meas tran clk_capture3 when v(clk)=$&half fall=4
-meas tran q_rise1 when v(q)=$&half rise=1 from=$&clk_rise1
-meas tran q_fall2 when v(q)=$&half fall=1 from=$&clk_rise2
+meas tran q_rise1 when qdiff=$&half rise=1 from=$&clk_rise1
+let minus_half = -half
+meas tran q_fall2 when qdiff=$&minus_half fall=1 from=$&clk_rise2
 let t_rise = q_rise1 - clk_rise1
 let t_fall = q_fall2 - clk_rise2
 if t_rise > 0 & t_fall > 0 & t_rise < 8n & t_fall < 8n
@@ -70,21 +75,35 @@ meas tran q_capture3 find v(q) at=$&clk_capture3
 let q_rail_margin = min(abs(q_capture3), abs(vddnow - q_capture3))
 echo "q_rail_margin_v = $&q_rail_margin"
 
-* INTEGRATION OPERATING POINT
+* INPUT AS HELD
 meas tran clk1b_edge when v(xdut.clk1b)=$&half fall=2
 meas tran clk2b_edge when v(xdut.clk2b)=$&half fall=2
-let t_mid = 0.5*(clk1b_edge + clk2b_edge)
+meas tran inp_edge find v(inp) at=$&clk1b_edge
+meas tran inn_edge find v(inn) at=$&clk1b_edge
+meas tran drive_p find v(inp_drive) at=$&clk1b_edge
+meas tran drive_n find v(inn_drive) at=$&clk1b_edge
+let vcm_held = 0.5*(inp_edge + inn_edge)
+let vcm_held_error_mv = 1e3*abs(vcm_held - 0.5*(drive_p + drive_n))
+let vdiff_held_mv = 1e3*(inp_edge - inn_edge)
+echo "vcm_held_v = $&vcm_held"
+echo "vcm_held_error_mv = $&vcm_held_error_mv"
+echo "vdiff_held_mv = $&vdiff_held_mv"
+
+* INTEGRATION OPERATING POINT
+* The pair is read 50 ps before the clk2b crossing, before the regeneration tails pull the
+* latch sources up.
 let t_int_ns = 1e9*(clk2b_edge - clk1b_edge)
 echo "t_int_ns = $&t_int_ns"
+let t_mid = 0.5*(clk1b_edge + clk2b_edge)
+let t_read = clk2b_edge - 50p
 meas tran tail_mid find v(xdut.xcore.tail) at=$&t_mid
 meas tran sn_mid find v(xdut.xcore.sn) at=$&t_mid
 meas tran clk1b_mid find v(xdut.clk1b) at=$&t_mid
-meas tran tail_edge find v(xdut.xcore.tail) at=$&clk2b_edge
-meas tran sn_edge find v(xdut.xcore.sn) at=$&clk2b_edge
-meas tran outp_edge find v(xdut.outp) at=$&clk2b_edge
-meas tran outn_edge find v(xdut.outn) at=$&clk2b_edge
-meas tran inp_edge find v(inp) at=$&clk1b_edge
-meas tran inn_edge find v(inn) at=$&clk1b_edge
+meas tran tail_edge find v(xdut.xcore.tail) at=$&t_read
+meas tran sn_edge find v(xdut.xcore.sn) at=$&t_read
+meas tran sp_edge find v(xdut.xcore.sp) at=$&t_read
+meas tran outp_edge find v(xdut.outp) at=$&t_read
+meas tran outn_edge find v(xdut.outn) at=$&t_read
 alter vpairmid_s dc = $&tail_mid
 alter vpairmid_d dc = $&sn_mid
 alter vpairedge_s dc = $&tail_edge
@@ -101,12 +120,14 @@ set vth_tail = $&reference
 setplot $transient
 let pair_vov = tail_mid - inp_edge - $vth_pair_mid
 let tail_vov = vddnow - clk1b_mid - $vth_tail
-let pair_vsd_margin = tail_edge - sn_edge - $vdsat_pair_edge
-* pregain is the output difference at the clk2 edge over the input difference at the clk1 edge.
+let pair_vsd_margin = tail_edge - max(sn_edge, sp_edge) - $vdsat_pair_edge
+let out_cm_edge = 0.5*(outp_edge + outn_edge)
+* pregain is the output difference before the clk2 edge over the held input difference.
 let pregain = (outp_edge - outn_edge)/(inp_edge - inn_edge)
 echo "pair_vov_v = $&pair_vov"
 echo "tail_vov_v = $&tail_vov"
 echo "pair_vsd_margin_v = $&pair_vsd_margin"
+echo "out_cm_edge_v = $&out_cm_edge"
 echo "pregain = $&pregain"
 .endc
 .end

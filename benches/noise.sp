@@ -11,10 +11,10 @@ vinp inp_drive 0 {vcm}
 vinn inn_drive 0 {vcm}
 
 * INTEGRATION OPERATING POINT
-* A second core is frozen in the integration phase: tail on, regeneration tails off, and the
-* outputs held near their clk2-edge level by copies of the reset switches that stay on. The
-* copies add channel noise that a real integration does not have, so the estimate errs high.
-* Its inputs see only 50 ohm, so the kT/C of the array is left to the sampler's budget.
+* A second core is frozen in the integration phase: tail on and regeneration tails off. Its
+* outputs are held by noiseless resistors sized so that they sit at the transient's own
+* output level at each frozen point. Its inputs see only 50 ohm, so the kT/C of the array is
+* left to the sampler's budget.
 vnoise_p noise_inp_source 0 dc {vcm} ac 1
 vnoise_n noise_inn_source 0 dc {vcm}
 rnoise_p noise_inp_source noise_inp 50
@@ -23,14 +23,15 @@ vnoise_clk1b noise_clk1b 0 0
 vnoise_clk2b noise_clk2b 0 {vdd}
 xnoise noise_inp noise_inn noise_clk1b noise_clk2b noise_outp noise_outn vdd 0 cmp_core
 xnoise_latch noise_outp noise_outn noise_q noise_qb vdd 0 sr_latch
-xhold_p noise_outp vdd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhold_n noise_outn vdd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+rhold_p noise_outp 0 2k noisy=0
+rhold_n noise_outn 0 2k noisy=0
 
 .control
 set num_threads=1
-save v(vdd) v(xdut.clk1b) v(xdut.clk2b)
+source $ROOT/benches/cmp_trim.ngs
+save v(vdd) v(xdut.clk1b) v(xdut.clk2b) v(xdut.outp) v(xdut.outn)
 
-* INTEGRATION TIME
+* INTEGRATION TIME AND OUTPUT LEVELS
 tran 5p 4n
 let half = 0.5*v(vdd)[0]
 meas tran clk1b_edge when v(xdut.clk1b)=$&half fall=1
@@ -40,15 +41,47 @@ let t_int_ns = 1e9*t_int
 let f_max = 1/(2*t_int)
 echo "t_int_ns = $&t_int_ns"
 set f_max = $&f_max
+let out_cm = 0.5*(v(xdut.outp) + v(xdut.outn))
+meas tran level_edge find out_cm at=$&clk2b_edge
+let level_third = level_edge/3
+let level_two_thirds = 2*level_edge/3
+set levels = ( $&level_third $&level_two_thirds $&level_edge )
+destroy all
 
 * NOISE
-* The input-referred density is integrated from 1 Hz to 1/(2 t_int).
-* The transient's save list would leave the noise analysis with nothing to save.
+* The frozen points sit at a third, two thirds and all of the output level that the transient
+* reaches at the clk2b crossing, where t_int ends. At each point the hold resistors are scaled until
+* the outputs sit at that level, which converges because the tail sets the current. The
+* input-referred density is integrated from 1 Hz to 1/(2 t_int), and the worst point is the
+* figure.
 save all
-noise v(noise_outp, noise_outn) vnoise_p dec 20 1 $f_max
-setplot noise2
-let vn_mv = 1e3*inoise_total
-echo "vn_mv = $&vn_mv"
-echo "The noise figure is an estimate from .noise at a frozen operating point, because ngspice has no periodic noise analysis."
+set names = ( third two_thirds edge )
+set vn_worst = 0
+foreach point 1 2 3
+  set rhold = 2000
+  repeat 4
+    alter rhold_p = $rhold
+    alter rhold_n = $rhold
+    op
+    let level = 0.5*(v(noise_outp) + v(noise_outn))
+    let rhold_next = $rhold*$levels[$point]/level
+    set rhold = $&rhold_next
+    destroy all
+  end
+  alter rhold_p = $rhold
+  alter rhold_n = $rhold
+  op
+  let level = 0.5*(v(noise_outp) + v(noise_outn))
+  echo "out_level_$names[$point]_v = $&level"
+  noise v(noise_outp, noise_outn) vnoise_p dec 20 1 $f_max
+  setplot noise2
+  let vn_point = 1e3*inoise_total
+  echo "vn_$names[$point]_mv = $&vn_point"
+  let vn_worst = max($vn_worst, vn_point)
+  set vn_worst = $&vn_worst
+  destroy all
+end
+echo "vn_mv = $vn_worst"
+echo "The noise figure is an estimate from .noise at frozen operating points, because ngspice has no periodic noise analysis."
 .endc
 .end

@@ -4,41 +4,45 @@
 
 .param vcm=0.6
 .param vd=0
+.param vprior=-0.05
 .param plant=0
 .param tclk={200n/12}
 .param tstart=1n
+.param tstep={tstart+0.5*tclk+0.3n}
 
 * INPUTS
+* Each step is a decision at vprior, a reset phase, then the decision at vd, as in the
+* converter. The input steps after the first capture edge, before the switch closes again.
 * vplant is the known-answer source in series with inp, 0 V except in the check search.
-vinp inp_source 0 {vcm+vd/2}
+vinp inp_source 0 pwl(0 {vcm+vprior/2} {tstep} {vcm+vprior/2} {tstep+100p} {vcm+vd/2})
 vplant inp_drive inp_source {plant}
-vinn inn_drive 0 {vcm-vd/2}
+vinn inn_drive 0 pwl(0 {vcm-vprior/2} {tstep} {vcm-vprior/2} {tstep+100p} {vcm-vd/2})
 
 * LATCH STATE
-* The SR latch starts at q low. Left to itself the operating point puts it at mid-rail, and
-* its loading then shifts the threshold by a few tenths of a millivolt.
+* The SR latch starts at q low. Left to itself the operating point puts it at mid-rail.
 .ic v(q)=0 v(qb)={vdd}
 
 .control
 set num_threads=1
-save v(vdd) v(q)
 
 * SEARCH SETUP
-* Every step is one comparison from the operating point in reset, so each starts from the
-* same state whatever the previous step decided. q is read at the end, just before the
-* capture edge. The fourth search repeats the first with 2 mV planted in series with inp.
+* q and qb are read 5 ns after the second clk1 edge, well past the 2 ns decision time. The
+* fourth search repeats the first with 2 mV planted in series with inp.
 set range = 0.05
-set tread = 9n
 set range_hit = 0
 * 15 mV is the last decision's common mode, 0.6 V (Cp + Cg)/(Ctot + Cp) less the hold
 * pedestal of the sampling switch, which gives 12 to 17 mV over the corners
 set search_vcm = ( 0.6 0.1 0.015 0.6 )
 set search_plant = ( 0 0 0 2m )
 
-* BINARY SEARCH
 foreach search 1 2 3 4
   alterparam vcm = $search_vcm[$search]
   alterparam plant = $search_plant[$search]
+
+  source $ROOT/benches/cmp_trim.ngs
+  save v(vdd) v(q) v(qb) v(inp) v(inn) v(xdut.clk1b)
+
+  * BINARY SEARCH
   let lower = -$range
   let upper = $range
   set lower = $&lower
@@ -48,14 +52,24 @@ foreach search 1 2 3 4
     set middle = $&middle
     alterparam vd = $middle
     reset
-    tran 20p $tread
-    let qwave = v(q)
-    let q_end = qwave[length(qwave) - 1]
+    tran 20p 22.7n
     let half = 0.5*v(vdd)[0]
+    let qdiff = v(q) - v(qb)
+    let q_end = qdiff[length(qdiff) - 1]
+    meas tran step_edge when v(xdut.clk1b)=$&half fall=2
+    meas tran step_held_p find v(inp) at=$&step_edge
+    meas tran step_held_n find v(inn) at=$&step_edge
+    let vcm_held = 0.5*(step_held_p + step_held_n)
+    set held$search = $&vcm_held
     if q_end > half
       set upper = $middle
     else
-      set lower = $middle
+      if q_end < -half
+        set lower = $middle
+      else
+        echo "q and qb unresolved at the end of a step"
+        set range_hit = 1
+      end
     end
     destroy all
   end
@@ -68,6 +82,11 @@ foreach search 1 2 3 4
 end
 
 * REPORT
+* The held common mode is that of the last step of each search, against its own vcm.
+let vcm_held_hi_v = $held1
+let vcm_held_lo_v = $held2
+let vcm_held_floor_v = $held3
+let vcm_held_error_mv = 1e3*max(max(abs($held1 - 0.6), abs($held2 - 0.1)), abs($held3 - 0.015))
 let offset_hi_mv = 1e3*$found1
 let offset_lo_mv = 1e3*$found2
 let shift_mv = abs(offset_hi_mv - offset_lo_mv)
@@ -78,6 +97,10 @@ if $range_hit = 1
   let shift_mv = 999
   let shift_floor_mv = 999
 end
+echo "vcm_held_hi_v = $&vcm_held_hi_v"
+echo "vcm_held_lo_v = $&vcm_held_lo_v"
+echo "vcm_held_floor_v = $&vcm_held_floor_v"
+echo "vcm_held_error_mv = $&vcm_held_error_mv"
 echo "offset_hi_mv = $&offset_hi_mv"
 echo "offset_lo_mv = $&offset_lo_mv"
 echo "shift_mv = $&shift_mv"
