@@ -34,7 +34,8 @@ xtailmid tailmid_d 0 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 p
 
 .control
 set num_threads=1
-source $ROOT/benches/cmp_trim.ngs
+set root = $ROOT
+source $root/benches/cmp_trim.ngs
 save v(vdd) v(clk) v(q) v(qb) v(inp) v(inn) v(inp_drive) v(inn_drive) v(xdut.clk1b) v(xdut.clk2b)
 + v(xdut.outp) v(xdut.outn) v(xdut.xcore.tail) v(xdut.xcore.sp) v(xdut.xcore.sn)
 tran 5p 62n

@@ -28,7 +28,8 @@ rhold_n noise_outn 0 2k noisy=0
 
 .control
 set num_threads=1
-source $ROOT/benches/cmp_trim.ngs
+set root = $ROOT
+source $root/benches/cmp_trim.ngs
 save v(vdd) v(xdut.clk1b) v(xdut.clk2b) v(xdut.outp) v(xdut.outn)
 
 * INTEGRATION TIME AND OUTPUT LEVELS

@@ -24,61 +24,23 @@ vinn inn_drive 0 pwl(0 {vcm-vprior/2} {tstep} {vcm-vprior/2} {tstep+100p} {vcm-v
 
 .control
 set num_threads=1
+set root = $ROOT
 
 * SEARCH SETUP
-* q and qb are read 5 ns after the second clk1 edge, well past the 2 ns decision time. The
-* fourth search repeats the first with 2 mV planted in series with inp.
+* The fourth search repeats the first with 2 mV planted in series with inp.
 set range = 0.05
+set steps = 12
 set range_hit = 0
 * 15 mV is the last decision's common mode, 0.6 V (Cp + Cg)/(Ctot + Cp) less the hold
 * pedestal of the sampling switch, which gives 12 to 17 mV over the corners
 set search_vcm = ( 0.6 0.1 0.015 0.6 )
 set search_plant = ( 0 0 0 2m )
-
 foreach search 1 2 3 4
   alterparam vcm = $search_vcm[$search]
   alterparam plant = $search_plant[$search]
-
-  source $ROOT/benches/cmp_trim.ngs
-  save v(vdd) v(q) v(qb) v(inp) v(inn) v(xdut.clk1b)
-
-  * BINARY SEARCH
-  let lower = -$range
-  let upper = $range
-  set lower = $&lower
-  set upper = $&upper
-  repeat 12
-    let middle = ($lower + $upper)/2
-    set middle = $&middle
-    alterparam vd = $middle
-    reset
-    tran 20p 22.7n
-    let half = 0.5*v(vdd)[0]
-    let qdiff = v(q) - v(qb)
-    let q_end = qdiff[length(qdiff) - 1]
-    meas tran step_edge when v(xdut.clk1b)=$&half fall=2
-    meas tran step_held_p find v(inp) at=$&step_edge
-    meas tran step_held_n find v(inn) at=$&step_edge
-    let vcm_held = 0.5*(step_held_p + step_held_n)
-    set held$search = $&vcm_held
-    if q_end > half
-      set upper = $middle
-    else
-      if q_end < -half
-        set lower = $middle
-      else
-        echo "q and qb unresolved at the end of a step"
-        set range_hit = 1
-      end
-    end
-    destroy all
-  end
-  let found = ($lower + $upper)/2
-  if abs(found) > 0.999*$range
-    echo "search ran into its range of $range V"
-    set range_hit = 1
-  end
-  set found$search = $&found
+  source $root/benches/cmp_search.ngs
+  set found$search = $found
+  set held$search = $held
 end
 
 * REPORT
