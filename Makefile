@@ -10,9 +10,9 @@ CONFIG    := signoff/becsar.toml
 BENCHES   := decision offset noise sampler dc_codes sine
 EXTRA     := cdac_step
 
-.PHONY: build cosim test clean-cosim signoff $(BENCHES) $(EXTRA)
+.PHONY: build cosim layout layout-png test clean-cosim signoff $(BENCHES) $(EXTRA)
 
-build: cosim
+build: cosim layout
 
 test: build
 	python3 -m pytest -q
@@ -32,6 +32,27 @@ $(COSIM_SO): $(RTL)
 
 clean-cosim:
 	rm -rf $(COSIM_DIR)
+
+# LAYOUT
+# Magic exits 0 after a failed script or a bad command, so its log is searched and the GDS
+# must be there after.
+MAGIC_RC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+LAYOUTS    := sr_latch
+
+layout: $(LAYOUTS:%=$(BUILD)/gds/%.gds)
+
+$(BUILD)/gds/%.gds: layout/%.tcl
+	mkdir -p $(BUILD)/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > $(BUILD)/gds/$*.log 2>&1 || { rm -f $@; exit 1; }
+	if grep -Ei "error|unrecognized|can't" $(BUILD)/gds/$*.log; then rm -f $@; exit 1; fi
+	test -s $@ || { cat $(BUILD)/gds/$*.log; exit 1; }
+
+layout-png: $(LAYOUTS:%=doc/%_layout.png)
+
+doc/%_layout.png: $(BUILD)/gds/%.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
 
 # BENCHES AT ONE CORNER
 # make offset CORNER=ss_cold; signoff sim prints every figure and is no sign-off

@@ -12,6 +12,7 @@ xdacn topn vinn sample dacn8 dacn7 dacn6 dacn5 dacn4 dacn3 dacn2 dacn1 dacn0 vre
 
 * COMPARATOR
 xcomparator topp topn clk en q qb vdd vss comparator
+cw_q q vss 3f $ 30 um of met2 from the SR latch to the logic
 
 * REFERENCE DECOUPLING
 * 2 x 10 pF holds vref within a few mV while an MSB step takes its charge, and the 10 ohm

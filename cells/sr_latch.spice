@@ -17,10 +17,4 @@ xqbpa qb resetb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xqbpb qb q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of xqpb
 xqbna qb q qbstack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of xqna
 xqbnb qbstack resetb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of xqnb
-
-* WIRE LOADS
-cw_s s vss 1f $ 10 um of met1 from the core
-cw_r r vss 1f $ 10 um of met1 from the core
-cw_q q vss 3f $ 30 um of met2 to the logic
-cw_qb qb vss 1f $ 10 um of met1, unused by the logic
 .ends sr_latch
