@@ -10,7 +10,7 @@ CONFIG    := signoff/becsar.toml
 BENCHES   := decision offset noise sampler dc_codes sine
 EXTRA     := cdac_step
 
-.PHONY: build cosim layout layout-png test clean-cosim signoff $(BENCHES) $(EXTRA)
+.PHONY: build cosim layout layout-png test clean-cosim signoff breakdown crossings $(BENCHES) $(EXTRA)
 
 build: cosim layout
 
@@ -61,6 +61,30 @@ $(BENCHES): build
 
 $(EXTRA):
 	signoff sim benches/extra.toml $@ --corner $(CORNER) --out $(BUILD)/sim/$@
+
+# SWEEPS OUTSIDE CI
+# breakdown steps one comparator device's threshold at a time, with mismatch off, and needs
+# the schematic's device names. crossings runs each block's shortest bench at the crossings of
+# the specification's ranges. Each writes one log a run into build/.
+SIGN_CORNERS := tt ss_cold ff_hot
+CROSSINGS    := ss_cold_cap_low ff_hot_cap_high ff_hot_low_supply ss_cold_high_supply
+
+breakdown: build
+	for corner in $(SIGN_CORNERS); do \
+	  signoff sim benches/extra.toml breakdown --corner $$corner --schematic \
+	    --out $(BUILD)/breakdown/$$corner > $(BUILD)/breakdown-$$corner.log 2>&1 || exit 1; \
+	done
+
+crossings: build
+	mkdir -p $(BUILD)/crossings
+	for corner in $(CROSSINGS); do \
+	  for bench in sampler cdac_step latch; do \
+	    signoff sim benches/extra.toml $$bench --corner $$corner \
+	      --out $(BUILD)/crossings/$$bench-$$corner > $(BUILD)/crossings/$$bench-$$corner.log 2>&1 || exit 1; \
+	  done; \
+	  signoff sim benches/extra.toml decision --corner $$corner --at vcm=0.6,0.1,0.015 \
+	    --out $(BUILD)/crossings/decision-$$corner > $(BUILD)/crossings/decision-$$corner.log 2>&1 || exit 1; \
+	done
 
 # SIGN-OFF
 signoff: build

@@ -122,3 +122,55 @@ samples, and the noise at ff_hot misses 0.8 mV at 0.1 V and at the floor.
 - Note that the sigma that `signoff sim` prints is that of the magnitude of the shift. The
   sigma of the signed shift is 1.5 to 1.9 times larger, and that is the one the budget's
   0.4 mV target means.
+
+## Comparator benches that measured below their common mode
+
+Three faults in the comparator benches changed what the rows measured, so the benches were
+repaired before the comparator was changed.
+
+- The fixture's input switch dumped 13 to 43 mV of channel charge on the held input, so every
+  row ran below its common mode and the floor row below ground. Both sources now carry a common
+  trim, set by two short runs to the first clk1 edge, and `decision` and `offset` print the held
+  common mode. It is within 0.21 mV of the row's at every corner (`held_common_mode`).
+- The noise bench held its frozen outputs through copies of the reset NMOS, whose channel noise
+  was most of the estimate. The holds are now noiseless resistors scaled until the outputs sit
+  at a third, two thirds and all of the level that the transient reaches at the clk2b crossing,
+  and the worst of the three is the figure.
+- `decision` read the rising q edge while both comparator outputs were above the SR latch's trip
+  point. Each decision is now taken where q and qb have separated by vdd/2, and the pair is read
+  50 ps before the clk2b crossing.
+- Each offset search step is now a decision at -50 mV, a reset phase and the decision under
+  test, as in the converter, instead of one decision from the operating point.
+
+Figures of the unchanged comparator on the repaired benches (`signoff sim` of `decision`,
+`noise` and the 30-sample `offset` at each corner, schematic):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| decision time, worst vcm | 1.05 ns | 1.41 ns | 0.91 ns |
+| pregain, 0.6 / 0.1 V / floor | 2.25 / 2.34 / 2.13 | 4.12 / 5.85 / 5.75 | 0.72 / 0.76 / 0.68 |
+| pair Vsd - Vdsat at 0.1 V | -0.14 V | -0.09 V | -0.20 V |
+| t_int | 0.52 ns | 0.84 ns | 0.38 ns |
+| noise at 0.1 V / floor | 0.48 / 0.60 mV | 0.28 / 0.39 mV | 0.93 / 1.05 mV |
+| offset shift, worst of 30 | 1.78 mV | 2.91 mV | 2.95 mV |
+| shift to the floor, worst of 30 | 2.66 mV | 3.49 mV | 4.71 mV |
+
+## Offset breakdown by device
+
+`make breakdown` steps the threshold of one device at a time by 5 mV, with mismatch off, and
+searches the offset at 0.6 V, 0.1 V and the floor. The weight is the offset per volt of step,
+and the shift sigma is the weight difference times the kit's threshold sigma of that device,
+counted for both devices of a pair. Figures of the comparator before the changes below:
+
+| device | sigma | weight 0.6 / 0.1 V / floor at tt | shift sigma tt / ss_cold / ff_hot |
+|---|---|---|---|
+| input pair, 12/0.5 lvt | 4.45 mV | 0.80 / 0.79 / 0.78 | 0.06 / 0.00 / 0.15 mV |
+| latch PMOS, 32/0.35 lvt | 3.25 mV | 0.03 / -0.14 / -0.23 | 0.79 / 0.52 / 0.76 mV |
+| latch NMOS, 4/0.3 | 3.06 mV | -0.20 / -0.17 / -0.18 | 0.13 / 0.15 / 0.30 mV |
+| regeneration tails, 16/0.15 | 3.78 mV | -0.22 / -0.18 / -0.19 | 0.26 / 0.81 / 0.34 mV |
+| reset NMOS, 1/0.15 | 8.67 mV | 0 / 0 / 0 | 0 / 0 / 0 mV |
+| tail | 4.78 mV | 0 / 0 / 0 | 0 / 0 / 0 mV |
+| all, root sum of squares | | | 0.84 / 0.97 / 0.90 mV |
+
+The latch PMOS pair dominates at tt and ff_hot, and the regeneration tails at ss_cold. The pair
+cancels between the two common modes, as it should.
