@@ -29,7 +29,7 @@ set sigmas_mv = ( 0 4.446 3.254 3.064 8.665 3.780 4.781 )
 set range = 0.0125
 set steps = 10
 set range_hit = 0
-set vcms = ( 0.6 0.1 0.015 )
+set vcms = ( 0.6 0.1 0 )
 set vcm_names = ( hi lo floor )
 set step = 0.005
 

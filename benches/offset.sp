@@ -31,9 +31,9 @@ set root = $ROOT
 set range = 0.05
 set steps = 12
 set range_hit = 0
-* 15 mV is the last decision's common mode, 0.6 V (Cp + Cg)/(Ctot + Cp) less the hold
-* pedestal of the sampling switch, which gives 12 to 17 mV over the corners
-set search_vcm = ( 0.6 0.1 0.015 0.6 )
+* The floor search runs at 0 V, below the last decision's common mode at every corner, which
+* the sampler puts at 2 to 15 mV (0.6 V (Cp + Cg)/(Ctot + Cp) less the switch's pedestal)
+set search_vcm = ( 0.6 0.1 0 0.6 )
 set search_plant = ( 0 0 0 2m )
 foreach search 1 2 3 4
   alterparam vcm = $search_vcm[$search]
@@ -48,7 +48,7 @@ end
 let vcm_held_hi_v = $held1
 let vcm_held_lo_v = $held2
 let vcm_held_floor_v = $held3
-let vcm_held_error_mv = 1e3*max(max(abs($held1 - 0.6), abs($held2 - 0.1)), abs($held3 - 0.015))
+let vcm_held_error_mv = 1e3*max(max(abs($held1 - 0.6), abs($held2 - 0.1)), abs($held3))
 let offset_hi_mv = 1e3*$found1
 let offset_lo_mv = 1e3*$found2
 let shift_mv = abs(offset_hi_mv - offset_lo_mv)

@@ -27,10 +27,11 @@ vsample_record sample_source sample_mid pulse(0 {vdd} {record} {edge} {edge} {tr
 rsample sample_source sample 100
 
 * INPUTS
-* The pwl sources set the held levels of the two conversions and hand over to the sine at 405 ns.
-vinp_sine inp_mid 0 sin(0.6 {amplitude} {fin} {record})
+* The pwl sources set the held levels of the two conversions and hand over to the sine at 406 ns,
+* where the sine starts, so neither input leaves the 0 to 1.2 V range.
+vinp_sine inp_mid 0 sin(0.6 {amplitude} {fin} {record+6n})
 vinp_step inp_source inp_mid pwl(0 0.6 260n 0.6 261n -0.6 405n -0.6 406n 0)
-vinn_sine inn_mid 0 sin(0.6 {-amplitude} {fin} {record})
+vinn_sine inn_mid 0 sin(0.6 {-amplitude} {fin} {record+6n})
 vinn_step inn_source inn_mid pwl(0 -0.6 200n -0.6 201n 0.6 260n 0.6 261n -0.6 405n -0.6 406n 0)
 rinp inp_source vinp 50
 rinn inn_source vinn 50
@@ -95,8 +96,12 @@ set num_threads=1
 save v(topp) v(topn) v(vinp) v(vinn) v(vdd) v(vref) v(sample) i(vron_above) i(vron_below)
 foreach side p n
   save v(xswitch{$side}.gate) v(xswitch{$side}.boost) v(xswitch{$side}.bottom)
-  save v(xswitch{$side}.pgate) v(xswitch{$side}.gate_mid) v(xswitch{$side}.hold)
-  save v(xswitch{$side}.ground)
+  save v(xswitch{$side}.pgate) v(xswitch{$side}.pgate_low) v(xswitch{$side}.ground)
+  save v(xswitch{$side}.hold)
+  save v(xdac{$side}.vref_group)
+  foreach weight 0 1 2 3 4 5 6 7 8
+    save v(xdac{$side}.bottom{$weight})
+  end
 end
 tran 0.1n 3363n 0 0.2n
 
@@ -152,70 +157,118 @@ if droop_low > droop_high
 end
 echo "droop_lsb = $&droop_lsb"
 
-* BODY JUNCTIONS
-* The first conversion starts from a forced operating point, so this and the stress figure
-* are taken from the second conversion on, which begins with a full-scale step.
-* Forward bias of every junction whose two sides can move apart: n-diffusion to p-well,
-* p-well to deep n-well, p-diffusion to the n-well on the boosted plate and to the n-well
-* of xmpr, the boosted n-well to substrate, and n-diffusion on internal nodes to substrate.
-let forward = -v(vdd)
-foreach side p n
-  let vin = v(vin{$side})
-  let top = v(top{$side})
-  let body = v(xswitch{$side}.bottom)
-  let boost = v(xswitch{$side}.boost)
-  let forward = 0.5*(forward + (body - vin) + abs(forward - (body - vin)))
-  let forward = 0.5*(forward + (body - top) + abs(forward - (body - top)))
-  let forward = 0.5*(forward + (body - v(vdd)) + abs(forward - (body - v(vdd))))
-  let forward = 0.5*(forward + (v(vdd) - boost) + abs(forward - (v(vdd) - boost)))
-  let forward = 0.5*(forward + (v(xswitch{$side}.gate) - boost) + abs(forward - (v(xswitch{$side}.gate) - boost)))
-  let forward = 0.5*(forward + (v(xswitch{$side}.pgate) - v(vdd)) + abs(forward - (v(xswitch{$side}.pgate) - v(vdd))))
-  let forward = 0.5*(forward - boost + abs(forward + boost))
-  let forward = 0.5*(forward - v(xswitch{$side}.bottom) + abs(forward + v(xswitch{$side}.bottom)))
-  let forward = 0.5*(forward - v(xswitch{$side}.gate) + abs(forward + v(xswitch{$side}.gate)))
-  let forward = 0.5*(forward - v(xswitch{$side}.pgate) + abs(forward + v(xswitch{$side}.pgate)))
+* BODY RELEASE
+* From sample at half vdd to the bottom plate at half of vin, at the start of the second
+* conversion on the p side, where vin is 1.2 V.
+meas tran sample_rise when v(sample)=$&vdd_half rise=1 td=190n
+let plate_half = 0.5*vin_high
+meas tran plate_rise when v(xswitchp.bottom)=$&plate_half rise=1 td=200n
+let release_ns = 1e9*(plate_rise - sample_rise)
+if release_ns > 0
+  echo "release_ns = $&release_ns"
 end
-meas tran forward_max max forward from=200n
+
+* SWITCH DEVICES
+* Every device with a terminal on a node of the bootstrap, by drain, gate, source and body, and
+* 1 for an NMOS. Both figures below are taken from the second conversion on, which begins with a
+* full-scale step, because the first starts from a forced operating point.
+set devices = ( xmt xmg xmpb xmpk xmd xmin xmbh xmpu xmpc xmps xmn )
+set drains = ( boost gate pgate pgate gate bottom bottom vdd pgate pgate_low top )
+set gates = ( gate pgate gate gate pgate gate ground hold vdd sample gate )
+set sources = ( vdd boost boost bottom bottom vin vss pgate pgate_low bottom vin )
+set bodies = ( boost boost boost vss bottom vss vss vss vss vss bottom )
+set nmos = ( 0 0 0 1 1 1 1 1 1 1 1 )
+let window = time ge 200n
+
+* BODY JUNCTIONS
+* Forward bias of every junction of those devices, of the p-well to its deep n-well and of the
+* boosted n-well to the substrate. In the array, the driver drains on each bottom plate sit in
+* vref wells (PMOS) and in the substrate (NMOS), and so does the group's vref switch.
+let forward_max = 0
+foreach side p n
+  let switch_max = 0
+  let node_vin = v(vin{$side})
+  let node_top = v(top{$side})
+  let node_sample = v(sample)
+  let node_vdd = v(vdd)
+  let node_vss = 0*v(vdd)
+  foreach node boost gate pgate pgate_low bottom ground hold
+    let node_{$node} = v(xswitch{$side}.{$node})
+  end
+  let index = 1
+  foreach device $devices
+    if $nmos[$&index] = 1
+      let drain = node_{$bodies[$&index]} - node_{$drains[$&index]}
+      let source = node_{$bodies[$&index]} - node_{$sources[$&index]}
+    else
+      let drain = node_{$drains[$&index]} - node_{$bodies[$&index]}
+      let source = node_{$sources[$&index]} - node_{$bodies[$&index]}
+    end
+    let junction = vecmax(window*drain)
+    let switch_max = 0.5*(switch_max + junction + abs(switch_max - junction))
+    let junction = vecmax(window*source)
+    let switch_max = 0.5*(switch_max + junction + abs(switch_max - junction))
+    let index = index + 1
+  end
+  let junction = vecmax(window*(node_bottom - node_vdd))
+  let switch_max = 0.5*(switch_max + junction + abs(switch_max - junction))
+  let junction = vecmax(window*(0 - node_boost))
+  let switch_max = 0.5*(switch_max + junction + abs(switch_max - junction))
+
+  let array_max = vecmax(window*(v(xdac{$side}.vref_group) - v(vref)))
+  foreach weight 0 1 2 3 4 5 6 7 8
+    let junction = vecmax(window*(v(xdac{$side}.bottom{$weight}) - v(vref)))
+    let array_max = 0.5*(array_max + junction + abs(array_max - junction))
+    let junction = vecmax(window*(0 - v(xdac{$side}.bottom{$weight})))
+    let array_max = 0.5*(array_max + junction + abs(array_max - junction))
+  end
+  let forward_max = 0.5*(forward_max + switch_max + abs(forward_max - switch_max))
+  let forward_max = 0.5*(forward_max + array_max + abs(forward_max - array_max))
+  let switch_mv = 1000*switch_max
+  let array_mv = 1000*array_max
+  echo "forward bias on the $side side, up to $&switch_mv mV in the switch and $&array_mv mV in the array"
+end
 let junction_fwd_mv = 1000*forward_max
 echo "junction_fwd_mv = $&junction_fwd_mv"
 
 * DEVICE STRESS
-* Largest gate-source, gate-drain or drain-source voltage of any device. Devices on the rails
-* alone see vdd, which starts the search.
-let stress = v(vdd)
+* Largest gate-source, gate-drain or drain-source voltage of those devices.
+let stress_max_v = 0
+set stress_at = none
 foreach side p n
-  let vin = v(vin{$side})
-  let top = v(top{$side})
-  let gate = v(xswitch{$side}.gate)
-  let boost = v(xswitch{$side}.boost)
-  let bottom = v(xswitch{$side}.bottom)
-  let pgate = v(xswitch{$side}.pgate)
-  let middle = v(xswitch{$side}.gate_mid)
-  let late = v(xswitch{$side}.ground)
-  let hold = v(xswitch{$side}.hold)
-  let stress = 0.5*(stress + abs(gate - vin) + abs(stress - abs(gate - vin)))
-  let stress = 0.5*(stress + abs(gate - top) + abs(stress - abs(gate - top)))
-  let stress = 0.5*(stress + abs(top - vin) + abs(stress - abs(top - vin)))
-  let stress = 0.5*(stress + abs(gate - v(vdd)) + abs(stress - abs(gate - v(vdd))))
-  let stress = 0.5*(stress + abs(boost - v(vdd)) + abs(stress - abs(boost - v(vdd))))
-  let stress = 0.5*(stress + abs(gate - boost) + abs(stress - abs(gate - boost)))
-  let stress = 0.5*(stress + abs(pgate - gate) + abs(stress - abs(pgate - gate)))
-  let stress = 0.5*(stress + abs(pgate - boost) + abs(stress - abs(pgate - boost)))
-  let stress = 0.5*(stress + abs(pgate - bottom) + abs(stress - abs(pgate - bottom)))
-  let stress = 0.5*(stress + abs(gate - bottom) + abs(stress - abs(gate - bottom)))
-  let stress = 0.5*(stress + abs(bottom - vin) + abs(stress - abs(bottom - vin)))
-  let stress = 0.5*(stress + abs(v(sample) - pgate) + abs(stress - abs(v(sample) - pgate)))
-  let stress = 0.5*(stress + abs(v(sample) - bottom) + abs(stress - abs(v(sample) - bottom)))
-  let stress = 0.5*(stress + abs(late - bottom) + abs(stress - abs(late - bottom)))
-  let stress = 0.5*(stress + abs(gate - middle) + abs(stress - abs(gate - middle)))
-  let stress = 0.5*(stress + abs(v(vdd) - middle) + abs(stress - abs(v(vdd) - middle)))
-  let stress = 0.5*(stress + abs(pgate - v(vdd)) + abs(stress - abs(pgate - v(vdd))))
-  let stress = 0.5*(stress + abs(hold - middle) + abs(stress - abs(hold - middle)))
-  let stress = 0.5*(stress + abs(bottom) + abs(stress - abs(bottom)))
+  let node_vin = v(vin{$side})
+  let node_top = v(top{$side})
+  let node_sample = v(sample)
+  let node_vdd = v(vdd)
+  let node_vss = 0*v(vdd)
+  foreach node boost gate pgate pgate_low bottom ground hold
+    let node_{$node} = v(xswitch{$side}.{$node})
+  end
+  let index = 1
+  foreach device $devices
+    let drain = node_{$drains[$&index]}
+    let gate = node_{$gates[$&index]}
+    let source = node_{$sources[$&index]}
+    let peak = vecmax(window*abs(drain - source))
+    if peak > stress_max_v
+      let stress_max_v = peak
+      set stress_at = "$device drain-source on the $side side"
+    end
+    let peak = vecmax(window*abs(gate - source))
+    if peak > stress_max_v
+      let stress_max_v = peak
+      set stress_at = "$device gate-source on the $side side"
+    end
+    let peak = vecmax(window*abs(gate - drain))
+    if peak > stress_max_v
+      let stress_max_v = peak
+      set stress_at = "$device gate-drain on the $side side"
+    end
+    let index = index + 1
+  end
 end
-meas tran stress_peak max stress from=200n
-let stress_max_v = stress_peak
 echo "stress_max_v = $&stress_max_v"
+echo "stress set by $stress_at"
 
 * HELD RECORD
 * capture at first + (k + 2) period, as in the parameters above

@@ -174,3 +174,43 @@ counted for both devices of a pair. Figures of the comparator before the changes
 
 The latch PMOS pair dominates at tt and ff_hot, and the regeneration tails at ss_cold. The pair
 cancels between the two common modes, as it should.
+
+## Bootstrapped switch stress (open)
+
+The first bootstrap put 2.06 V across the discharge cascode at ss_cold, because the gate PMOS
+was still on when the gate discharge started, and the rising `sample` edge kicked pgate 81 mV
+above vdd at ff_hot. The bootstrap was rebuilt so that the rising hold edge lifts pgate through
+a 102 fF MIM close to the boosted plate, which turns the gate PMOS off before the gate moves.
+The gate then discharges onto the bottom plate, and no device ties a boosted node to vss.
+Figures are the worst device pair of `stress_max_v` (`sampler`, schematic), with the crossings
+from benches/extra.toml.
+
+| attempt | change | stress |
+|---|---|---|
+| 1 | kick capacitor on pgate, gate discharged onto the bottom plate | 2.10 to 2.31 V at ff_hot |
+| 2 | later and slower grounding of the bottom plate, 4 um xmpb, xmpu, weak keeper | 1.84 V tt, 2.03 V ff_hot, 2.04 V at ss with 1.98 V |
+| 3 | 133 fF on the bottom plate, 3 um xmd, 7 by 7 um kick capacitor | 1.859 / 1.865 / 2.025 V at tt / ss_cold / ff_hot, 2.031 V at ss with 1.98 V |
+
+Attempts 1 and 2 ran on a copy of the bench netlist at the corner models, attempt 3 through
+`signoff sim`. Failures met on the way:
+
+- The kick capacitor pinned pgate when the plates were grounded, up to 0.6 V above the boosted
+  plate. The bottom plate is now grounded about 1 ns after the hold edge, through a weak pull-up.
+- Gate charge dumped onto the floating bottom plate lifted the body 0.33 to 0.39 V above the
+  held top plate. A 133 fF MIM on the bottom plate takes it.
+- At 1.62 V, cap low and vin at 0 V, pgate reached only 0.97 V and the switch stayed on in hold.
+  xmpu, xmd in the p-well and a 7 by 7 um kick capacitor (5 by 5 um failed) fixed it.
+- A 0.84 um keeper on pgate beat the lift even at tt, so it stays at 0.42/0.15.
+- An xmin of 4 to 6 um shorted vin through xmbh for 1 to 3 ns at the track edge.
+- The sampler bench drove vinn to -41 mV between 400 and 405 ns. The sines now start at 406 ns.
+- A full-scale step at the track edge lifted the bottom plates at vref by 0.40 V through the
+  array. A second lvt PMOS to vref on weights 256 to 8 now holds them while tracking, which
+  keeps every driver junction within 236 mV (`junction_fwd_mv` now searches the array).
+
+State: the row is met at tt and ss_cold and missed at every 1.98 V corner. In hold the boosted
+plate and pgate sit at vdd while the gate and bottom plate sit at 0 V, so the limit equals the
+supply and any coupling passes it. The next step is margin on those pairs, for example driving
+the bottom-plate ground and xmps from vdd less a threshold. The hold pedestal grew, so the last
+decision's common mode is now 2 to 15 mV, and the comparator's floor rows moved from 15 mV to
+0 V. The sampling edge is slower (turn-off 164 to 244 ps, was 76 to 121 ps), and the sampler
+SNDR stays at or above 80 dB.
