@@ -30,13 +30,21 @@ vpairedge_g pairedge_g 0 {vcm}
 vpairedge_d pairedge_d 0 1.2
 xpairedge pairedge_d pairedge_g pairedge_s vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 vtailmid_d tailmid_d 0 1.5
-xtailmid tailmid_d 0 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+vtailmid_g tailmid_g 0 0.9
+xtailmid tailmid_d tailmid_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+
+* START-UP
+* A second clk2_delay with its clock gated off sees its supply ramp from 0 V, so its tail bias
+* must start from the zero-current state.
+vramp vdd_ramp 0 pwl(0 0 1n 0 3n {vdd})
+xstartup 0 0 startup_clk1b startup_clk2b startup_tailgate startup_bias vdd_ramp 0 clk2_delay
 
 .control
 set num_threads=1
 source $ROOT/benches/cmp_trim.ngs
 save v(vdd) v(clk) v(q) v(qb) v(inp) v(inn) v(inp_drive) v(inn_drive) v(xdut.clk1b) v(xdut.clk2b)
 + v(xdut.outp) v(xdut.outn) v(xdut.xcore.tail) v(xdut.xcore.sp) v(xdut.xcore.sn)
++ v(xdut.tailgate) v(xdut.bias) v(startup_bias)
 tran 5p 62n
 
 let half = 0.5*v(vdd)[0]
@@ -98,7 +106,7 @@ let t_mid = 0.5*(clk1b_edge + clk2b_edge)
 let t_read = clk2b_edge - 50p
 meas tran tail_mid find v(xdut.xcore.tail) at=$&t_mid
 meas tran sn_mid find v(xdut.xcore.sn) at=$&t_mid
-meas tran clk1b_mid find v(xdut.clk1b) at=$&t_mid
+meas tran tailgate_mid find v(xdut.tailgate) at=$&t_mid
 meas tran tail_edge find v(xdut.xcore.tail) at=$&t_read
 meas tran sn_edge find v(xdut.xcore.sn) at=$&t_read
 meas tran sp_edge find v(xdut.xcore.sp) at=$&t_read
@@ -109,25 +117,82 @@ alter vpairmid_d dc = $&sn_mid
 alter vpairedge_s dc = $&tail_edge
 alter vpairedge_d dc = $&sn_edge
 alter vtailmid_d dc = $&tail_mid
+alter vtailmid_g dc = $&tailgate_mid
 set transient = $curplot
 op
 let reference = abs(@m.xpairmid.msky130_fd_pr__pfet_01v8_lvt[vth])
 set vth_pair_mid = $&reference
 let reference = abs(@m.xpairedge.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 set vdsat_pair_edge = $&reference
-let reference = abs(@m.xtailmid.msky130_fd_pr__pfet_01v8[vth])
+let reference = abs(@m.xtailmid.msky130_fd_pr__pfet_01v8_lvt[vth])
 set vth_tail = $&reference
+let reference = 1e6*abs(@m.xtailmid.msky130_fd_pr__pfet_01v8_lvt[id])
+set tail_current = $&reference
 setplot $transient
 let pair_vov = tail_mid - inp_edge - $vth_pair_mid
-let tail_vov = vddnow - clk1b_mid - $vth_tail
+let tail_vov = vddnow - tailgate_mid - $vth_tail
 let pair_vsd_margin = tail_edge - max(sn_edge, sp_edge) - $vdsat_pair_edge
 let out_cm_edge = 0.5*(outp_edge + outn_edge)
 * pregain is the output difference before the clk2 edge over the held input difference.
 let pregain = (outp_edge - outn_edge)/(inp_edge - inn_edge)
 echo "pair_vov_v = $&pair_vov"
 echo "tail_vov_v = $&tail_vov"
+echo "tail_current_ua = $tail_current"
 echo "pair_vsd_margin_v = $&pair_vsd_margin"
 echo "out_cm_edge_v = $&out_cm_edge"
 echo "pregain = $&pregain"
+
+* TAIL BIAS
+* The bias is read 100 ps before the first measured clk edge, its largest excursions in the
+* 2 ns after the clk1 edge and after the reset edge, and again before the next clk edge.
+let bias_quiet1 = -1
+let bias_quiet2 = -1
+let bias_int = -1
+let t_quiet1 = clk_rise1 - 100p
+let t_quiet2 = clk_rise2 - 100p
+meas tran clk_fall1 when v(clk)=$&half fall=2
+let t_reset_end = clk_fall1 + 2n
+let t_integration_end = clk_rise1 + 2n
+meas tran bias_quiet1 find v(xdut.bias) at=$&t_quiet1
+meas tran bias_quiet2 find v(xdut.bias) at=$&t_quiet2
+meas tran bias_high1 max v(xdut.bias) from=$&clk_rise1 to=$&t_integration_end
+meas tran bias_low1 min v(xdut.bias) from=$&clk_rise1 to=$&t_integration_end
+meas tran bias_high2 max v(xdut.bias) from=$&clk_fall1 to=$&t_reset_end
+meas tran bias_low2 min v(xdut.bias) from=$&clk_fall1 to=$&t_reset_end
+meas tran bias_int find v(xdut.bias) at=$&t_mid
+let bias_clk1_kick_mv = 1e3*max(bias_high1 - bias_quiet1, bias_quiet1 - bias_low1)
+let bias_reset_kick_mv = 1e3*max(bias_high2 - bias_quiet1, bias_quiet1 - bias_low2)
+let bias_int_mv = 1e3*(bias_int - bias_quiet1)
+let bias_settle_mv = 1e3*abs(bias_quiet2 - bias_quiet1)
+let tail_gate_lag_mv = 1e3*(tailgate_mid - bias_int)
+if bias_quiet1 > 0 & bias_quiet2 > 0 & bias_int > 0 & bias_quiet1 < vddnow
+  echo "bias_v = $&bias_quiet1"
+  echo "bias_clk1_kick_mv = $&bias_clk1_kick_mv"
+  echo "bias_integration_mv = $&bias_int_mv"
+  echo "bias_reset_kick_mv = $&bias_reset_kick_mv"
+  echo "bias_settle_mv = $&bias_settle_mv"
+  echo "tail_gate_lag_mv = $&tail_gate_lag_mv"
+else
+  echo "tail bias readings missing"
+end
+
+* START-UP
+* The copy's bias must reach the bias of the operating point from a cold start. The time is
+* that of the last entry into a 10 mV band around its final value, from the start of the ramp.
+let startup = v(startup_bias)
+let startup_final = startup[length(startup) - 1]
+let bias_dc = v(xdut.bias)[0]
+let startup_error_mv = 1e3*abs(startup_final - bias_dc)
+let startup_band = abs(startup - startup_final)
+let band_edge = 10m
+let startup_settle = 0
+meas tran startup_settle when startup_band=$&band_edge fall=last
+let startup_ns = 1e9*(startup_settle - 1n)
+if startup_ns > 0 & bias_dc > 0 & bias_dc < vddnow
+  echo "startup_error_mv = $&startup_error_mv"
+  echo "startup_ns = $&startup_ns"
+else
+  echo "start-up copy never settled"
+end
 .endc
 .end

@@ -21,7 +21,9 @@ rnoise_p noise_inp_source noise_inp 50
 rnoise_n noise_inn_source noise_inn 50
 vnoise_clk1b noise_clk1b 0 0
 vnoise_clk2b noise_clk2b 0 {vdd}
-xnoise noise_inp noise_inn noise_clk1b noise_clk2b noise_outp noise_outn vdd 0 cmp_core
+vnoise_tailgate noise_tailgate 0 {vdd}
+vnoise_bias noise_bias 0 {vdd}
+xnoise noise_inp noise_inn noise_clk1b noise_clk2b noise_tailgate noise_bias noise_outp noise_outn vdd 0 cmp_core
 xnoise_latch noise_outp noise_outn noise_q noise_qb vdd 0 sr_latch
 rhold_p noise_outp 0 2k noisy=0
 rhold_n noise_outn 0 2k noisy=0
@@ -29,7 +31,7 @@ rhold_n noise_outn 0 2k noisy=0
 .control
 set num_threads=1
 source $ROOT/benches/cmp_trim.ngs
-save v(vdd) v(xdut.clk1b) v(xdut.clk2b) v(xdut.outp) v(xdut.outn)
+save v(vdd) v(xdut.clk1b) v(xdut.clk2b) v(xdut.outp) v(xdut.outn) v(xdut.tailgate) v(xdut.bias)
 
 * INTEGRATION TIME AND OUTPUT LEVELS
 tran 5p 4n
@@ -46,6 +48,21 @@ meas tran level_edge find out_cm at=$&clk2b_edge
 let level_third = level_edge/3
 let level_two_thirds = 2*level_edge/3
 set levels = ( $&level_third $&level_two_thirds $&level_edge )
+
+* The frozen tail gate and bias sit where the transient's are halfway through integration.
+let t_mid = 0.5*(clk1b_edge + clk2b_edge)
+let tail_gate = -1
+let bias_mid = -1
+meas tran tail_gate find v(xdut.tailgate) at=$&t_mid
+meas tran bias_mid find v(xdut.bias) at=$&t_mid
+set frozen_ok = 0
+if tail_gate > 0 & tail_gate < 2*half & bias_mid > 0 & bias_mid < 2*half
+  set frozen_ok = 1
+  echo "tail_gate_v = $&tail_gate"
+  echo "bias_v = $&bias_mid"
+end
+set tail_gate = $&tail_gate
+set bias_mid = $&bias_mid
 destroy all
 
 * NOISE
@@ -54,6 +71,8 @@ destroy all
 * the outputs sit at that level, which converges because the tail sets the current. The
 * input-referred density is integrated from 1 Hz to 1/(2 t_int), and the worst point is the
 * figure.
+alter vnoise_tailgate dc = $tail_gate
+alter vnoise_bias dc = $bias_mid
 save all
 set names = ( third two_thirds edge )
 set vn_worst = 0
@@ -81,7 +100,11 @@ foreach point 1 2 3
   set vn_worst = $&vn_worst
   destroy all
 end
-echo "vn_mv = $vn_worst"
+if $frozen_ok = 1
+  echo "vn_mv = $vn_worst"
+else
+  echo "tail gate or bias missing from the transient"
+end
 echo "The noise figure is an estimate from .noise at frozen operating points, because ngspice has no periodic noise analysis."
 .endc
 .end

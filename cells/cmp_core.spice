@@ -1,7 +1,8 @@
-.subckt cmp_core inp inn clk1b clk2b outp outn vdd vss
+.subckt cmp_core inp inn clk1b clk2b tailgate bias outp outn vdd vss
 
 * TAIL
-xtail tail clk1b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ long channel limits the current at vcm 0.1 V, keeping the pair out of deep triode
+xbleed tail bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 uA keeps tail and the latch sources near their integration levels in reset
+xtail tail tailgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ twice xbiasp1 in clk2_delay, lvt for headroom at ss_cold and vcm 0.6 V
 
 * INPUT PAIR
 * The pair is cross-wired, so the inn device feeds the outp side and outp wins when inp is higher.
@@ -32,6 +33,8 @@ cw_inp inp vss 2f $ 25 um of met2 from the array
 cw_inn inn vss 2f $ 25 um of met2 from the array
 cw_clk1b clk1b vss 2f $ 20 um of met1 across the core
 cw_clk2b clk2b vss 2f $ 20 um of met1 along both tails
+cw_tailgate tailgate vss 2f $ 20 um of met1 to the tail
+cw_bias bias vss 2f $ 20 um of met1 to the bleed
 cw_outp outp vss 2f $ 20 um of met1 across the latch to the SR latch
 cw_outn outn vss 2f $ 20 um of met1 across the latch to the SR latch
 .ends cmp_core
