@@ -38,7 +38,7 @@ clean-cosim:
 # must be there after.
 MAGIC_RC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-LAYOUTS    := sr_latch
+LAYOUTS    := sr_latch clk2_delay cmp_core
 
 layout: $(LAYOUTS:%=$(BUILD)/gds/%.gds)
 

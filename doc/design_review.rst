@@ -198,3 +198,76 @@ sampler runs at the three corners and at extra crossings (ss at 1.98 V and -40 C
      - minor
      - None yet.
      - The crossing runs, open in the pending list.
+
+Review of the first converter
+-----------------------------
+
+The first converter on transistors was reviewed from its netlists, its benches and the decision
+waveforms at ff_hot. The table keeps each finding with the fix and the bench that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The tail gate is switched hard to 0 V, so the tail current follows supply and process
+       (about 189 uA at ff_hot) and the pre-gain at the clk2 edge is about 1 there. The
+       latch decides alone, and the offset shift reaches 3.6 mV worst of 30.
+     - serious
+     - L1_FIX
+     - L1_COVER
+   * - L2
+     - The fixture's input switch dumps 13 to 43 mV of channel charge on the held input, so
+       every comparator row ran below its common mode and the floor row below ground.
+     - serious
+     - Both fixture sources carry a common trim, set by two short runs to the first clk1
+       edge, so the held common mode is the row's.
+     - ``decision`` and ``offset`` print ``vcm_held_v``, with the project rows
+       ``held_common_mode`` and ``held_common_mode_offset`` (within 2 mV).
+   * - L3
+     - The noise bench held its frozen outputs through copies of the reset NMOS, whose
+       channel noise was 67 to 73 % of the estimate, at an output level unlike the
+       transient's.
+     - serious
+     - The holds are noiseless resistors scaled until the outputs sit at a third, two thirds
+       and all of the transient's level at the clk2b crossing. The worst point is the
+       figure, still labelled an estimate from .noise.
+     - ``noise`` at every corner and common mode.
+   * - L4
+     - Both comparator outputs rise above the SR latch's trip point before they split, so
+       the rising q edge read 0.34 ns early at ff_hot, and the pair margin was read after
+       the regeneration tails had pulled the latch sources up.
+     - moderate
+     - Each decision is taken where q and qb have separated by vdd/2, and the pair is read
+       50 ps before the clk2b crossing.
+     - ``decision`` at every corner, both polarities.
+   * - L5
+     - The bootstrap put 2.06 V across the discharge cascode at ss_cold, because the gate
+       PMOS was still on when the gate discharge started, and the sample edge kicked pgate
+       81 mV above vdd at ff_hot.
+     - serious
+     - The hold edge lifts pgate through a MIM close to the boosted plate before the gate
+       discharges onto the bottom plate, and no device ties a boosted node to vss. The stress
+       is 1.86 V at tt and ss_cold but still 2.03 V at every 1.98 V corner, because the limit
+       equals the supply. The row stays in the pending list after three attempts.
+     - ``stress_max_v`` of ``sampler``, which names the device and terminal pair, at every
+       corner and at the crossing of ss with 1.98 V and -40 C.
+   * - L6
+     - A full-scale step at the track edge lifts the bottom plates at vref by 0.36 to 0.40 V,
+       beyond the project's 300 mV row, which looked only at the switch.
+     - moderate
+     - A second lvt PMOS to vref on weights 256 to 8 holds the bottom plates while tracking,
+       which keeps every junction within 236 mV. The body is released 1.3 to 3.4 ns after
+       ``sample`` rises, which ``release_ns`` prints.
+     - ``junction_fwd_mv`` of ``sampler``, which now searches the array's bottom plates.
+   * - L7
+     - The larger hold pedestal of the rebuilt switch puts the last decision's common mode
+       at 2 to 15 mV, below the 15 mV of the comparator's floor rows.
+     - moderate
+     - The floor rows and the floor search of ``offset`` run at 0 V.
+     - Project rows of ``decision``, ``offset`` and ``noise`` at the floor.

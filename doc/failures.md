@@ -214,3 +214,51 @@ the bottom-plate ground and xmps from vdd less a threshold. The hold pedestal gr
 decision's common mode is now 2 to 15 mV, and the comparator's floor rows moved from 15 mV to
 0 V. The sampling edge is slower (turn-off 164 to 244 ps, was 76 to 121 ps), and the sampler
 SNDR stays at or above 80 dB.
+
+## Comparator levers on the repaired benches
+
+Three levers were tried side by side on the repaired benches, each in its own copy of the
+design. Worst 30-sample shift at tt / ss_cold / ff_hot (`offset`, schematic; the floor search
+ran at 15 mV in these attempts):
+
+| attempt | change | shift | shift to the floor | other figures |
+|---|---|---|---|---|
+| 8 | latch PMOS bodies on their own sources, faster chain | 14.7 mV at tt | 14.5 mV at tt | pregain -0.2 to -0.47 at every corner |
+| 9 | latch PMOS 128/0.35, four times the area | 2.56 / 4.42 / 0.88 | 2.34 / 4.64 / 1.98 | decision time 1.91 ns at ss_cold, pregain 0.09 to 0.16 at ff_hot |
+| 10, V1 | held tail current and a chain that tracks it, 24 uA reference | 1.15 / 1.10 / 1.56 | 1.86 / 1.81 / 2.91 | pregain 2.74 / 4.53 / 1.73 at 0.1 V |
+| 10, V2 | as V1 with a 48/0.5 reference NMOS and a 2.5/0.5 chain copy | 1.07 / 1.05 / 1.29 | 1.56 / 1.73 / 2.64 | pregain 2.33 / 3.91 / 1.48 at 0.1 V |
+| 10, V3 | V2 at 21 uA with a 2.9/0.5 chain copy | 1.15 / 1.03 / 1.32 | 1.64 / 1.61 / 2.61 | pregain 2.21 / 3.66 / 1.32 at 0.1 V |
+
+- Attempt 8: with their bodies on their sources the latch PMOS conduct at once, the outputs rise
+  to 0.6 V before clk2 and the latch keeps the previous decision's sign, so the pregain at the
+  clk2 edge is negative. Rejected.
+- Attempt 9: the pair stays saturated at 0.1 V (margin +0.03 V at ff_hot), which takes the
+  shift at ff_hot to 0.88 mV, but the outputs rise only 0.09 V before clk2, the pregain falls
+  below 1 and the latch's own offset grows (20 mV on one tt sample). Rejected.
+- Attempt 10 is kept as V2. The tail gate sits on a Vgs/R reference while integrating (a
+  res_high_po resistor and an lvt NMOS near weak inversion, whose threshold falls with
+  temperature while the resistor rises), and the first stage of the clk2 chain is charged by a
+  copy of the tail on its own gate, so the window follows C/I. The tail current at
+  mid-integration is 43 to 51 uA at every corner (189 uA at ff_hot before), the output rise at
+  clk2 is 0.13 to 0.18 V at every corner, and the pregain at ff_hot rose from 0.76 to 1.48.
+  Power at tt rose from 0.076 to 0.148 mW (`sine`).
+- Still open: the shift to the floor at ff_hot. There the lvt pair's gm/Id is about 6.9 and it
+  enters triode at the floor (margin -0.135 V). A longer pair (12/0.75 gives about +0.08 V)
+  would help but adds top-plate parasitic, which shrinks the full scale below 2.4 Vpp at
+  ff_hot.
+
+Failures met while building attempt 10:
+
+- A strong start-up pull on `bias` held the reference in a second state at ss_cold, with
+  `bias` at x and both reference NMOS off. The start-up now lifts y and pulls `bias` weakly.
+- The start-up inverter tripped above x at ff_hot (x is 0.41 V), stayed on and gave 140 uA of
+  tail. Its NMOS is now a third of the reference NMOS.
+- The tail gate dumped C(vdd - bias) into `bias` and kicked it 15 to 50 mV into the
+  integration. A 1 pF MIM and a 27 fF MIM to clk1b, which takes the charge back, fix it.
+- An lvt PMOS pass to the tail gate leaked in reset at ff_hot, and with its body on the tail
+  gate it injected -49 mV. The pass is now a regular PMOS beside an lvt NMOS in deep n-well
+  with its body on `bias`.
+- A switch in the source of the starved chain stage degenerated it (t_int 1.5 ns at ss_cold),
+  and one at its drain shared charge and fired clk2 at once. The tail copy is not switched.
+- The tail node and latch sources charge before the outputs move, and that time does not scale
+  as C/I. A 2 uA bleed keeps them near their integration levels in reset.
