@@ -242,6 +242,12 @@ ran at 15 mV in these attempts):
   mid-integration is 43 to 51 uA at every corner (189 uA at ff_hot before), the output rise at
   clk2 is 0.13 to 0.18 V at every corner, and the pregain at ff_hot rose from 0.76 to 1.48.
   Power at tt rose from 0.076 to 0.148 mW (`sine`).
+- `make breakdown` on V2 (floor at 0 V) gives a shift sigma of 0.51 / 0.57 / 0.56 mV at
+  tt / ss_cold / ff_hot, against 0.84 / 0.97 / 0.90 mV before. The latch PMOS still dominates
+  (0.47 / 0.36 / 0.56 mV), and at the floor it alone gives 0.88 / 0.79 / 0.97 mV, because its
+  weight keeps growing as the pair goes further into triode (-0.15, -0.27 and -0.04 at the
+  floor against 0.04, -0.10 and 0.17 at 0.6 V). The regeneration tails fell from 0.81 to
+  0.42 mV at ss_cold.
 - Still open: the shift to the floor at ff_hot. There the lvt pair's gm/Id is about 6.9 and it
   enters triode at the floor (margin -0.135 V). A longer pair (12/0.75 gives about +0.08 V)
   would help but adds top-plate parasitic, which shrinks the full scale below 2.4 Vpp at
