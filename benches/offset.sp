@@ -27,7 +27,9 @@ set num_threads=1
 set root = $ROOT
 
 * SEARCH SETUP
-* The fourth search repeats the first with 2 mV planted in series with inp.
+* The 0.6 V searches decide after an idle cycle with en low, as bit 9 does after sampling,
+* and the others after a decision at vprior. The fourth search repeats the first with 2 mV
+* planted in series with inp.
 set range = 0.05
 set steps = 12
 set range_hit = 0
@@ -35,9 +37,11 @@ set range_hit = 0
 * the sampler puts at 2 to 15 mV (0.6 V (Cp + Cg)/(Ctot + Cp) less the switch's pedestal)
 set search_vcm = ( 0.6 0.1 0 0.6 )
 set search_plant = ( 0 0 0 2m )
+set search_idle = ( 1 0 0 1 )
 foreach search 1 2 3 4
   alterparam vcm = $search_vcm[$search]
   alterparam plant = $search_plant[$search]
+  set idle = $search_idle[$search]
   source $root/benches/cmp_search.ngs
   set found$search = $found
   set held$search = $held
