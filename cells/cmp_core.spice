@@ -28,13 +28,4 @@ xresetn outn clk1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xboostp sp clk2b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.90 pd=18.32 ps=22.90 $ pulls sp to vdd within 50 ps of clk2b
 xboostn sn clk2b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.90 pd=18.32 ps=22.90 $ matches xboostp
 
-* WIRE LOADS
-cw_inp inp vss 2f $ 25 um of met2 from the array
-cw_inn inn vss 2f $ 25 um of met2 from the array
-cw_clk1b clk1b vss 2f $ 20 um of met1 across the core
-cw_clk2b clk2b vss 2f $ 20 um of met1 along both tails
-cw_tailgate tailgate vss 2f $ 20 um of met1 to the tail
-cw_bias bias vss 2f $ 20 um of met1 to the bleed
-cw_outp outp vss 2f $ 20 um of met1 across the latch to the SR latch
-cw_outn outn vss 2f $ 20 um of met1 across the latch to the SR latch
 .ends cmp_core
