@@ -45,7 +45,7 @@ set root = $ROOT
 source $root/benches/cmp_trim.ngs
 save v(vdd) v(clk) v(q) v(qb) v(inp) v(inn) v(inp_drive) v(inn_drive) v(xdut.clk1b) v(xdut.clk2b)
 + v(xdut.outp) v(xdut.outn) v(xdut.xcore.tail) v(xdut.xcore.sp) v(xdut.xcore.sn)
-+ v(xdut.tailgate) v(xdut.bias) v(startup_bias)
++ v(xdut.tailgate) v(xdut.bias) v(startup_bias) v(xdut.xclock.startup)
 tran 5p 62n
 
 let half = 0.5*v(vdd)[0]
@@ -178,6 +178,11 @@ else
 end
 
 * START-UP
+* Once running, the DUT's own start-up node must sit low, so that its devices carry no part of
+* the reference current.
+let startup_node = v(xdut.xclock.startup)
+let startup_node_v = abs(startup_node[length(startup_node) - 1])
+echo "startup_node_v = $&startup_node_v"
 * The copy's bias must reach the bias of the operating point from a cold start. The time is
 * that of the last entry into a 10 mV band around its final value, from the start of the ramp.
 let startup = v(startup_bias)
