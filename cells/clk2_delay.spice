@@ -53,12 +53,4 @@ xdelay3p delay3 delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xdelay3n delay3 delay2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast fall of delay3 in reset
 xdelay4p clk2b delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ releases both tails fast in reset
 xdelay4n clk2b delay3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ drives both 16 um tail gates
-
-* WIRE LOADS
-cw_clk clk vss 2f $ 20 um of met1 from the clock pin
-cw_en en vss 2f $ 20 um of met1 from the logic
-cw_clk1b clk1b vss 2f $ 20 um of met1 to the core
-cw_clk2b clk2b vss 2f $ 20 um of met1 to the core
-cw_tailgate tailgate vss 2f $ 20 um of met1 to the core
-cw_bias bias vss 2f $ 20 um of met1 to the core
 .ends clk2_delay
