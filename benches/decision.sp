@@ -46,7 +46,7 @@ source $root/benches/cmp_trim.ngs
 save v(vdd) v(clk) v(q) v(qb) v(inp) v(inn) v(inp_drive) v(inn_drive) v(xdut.clk1b) v(xdut.clk2b)
 + v(xdut.outp) v(xdut.outn) v(xdut.xcore.tail) v(xdut.xcore.sp) v(xdut.xcore.sn)
 + v(xdut.tailgate) v(xdut.bias) v(startup_bias) v(xdut.xclock.startup)
-tran 5p 62n
+tran 5p 150n
 
 let half = 0.5*v(vdd)[0]
 let vddnow = v(vdd)[0]
