@@ -23,7 +23,7 @@ xbiasnull bias clk1b sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 27 fF against th
 * START-UP
 * While x is low, startup lifts y, which turns xbiasm2 on, and pulls weakly on bias. Pulling bias
 * hard instead can hold it at x with xbiasm2 and xbiasm1 off, a second stable state.
-xstartp startup x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, draws little once running
+xstartp startup x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak enough for xstartn to hold startup near 0 V at ff_hot, strong enough to start within 100 ns at ss_cold
 xstartn startup x vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ a third of xbiasm1, so startup falls before x reaches its final value at every corner
 xstarty bias startup y vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt lifts y high enough to start at ss_cold
 xstartbias bias startup vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weaker than xbiasp1, so bias cannot fall below x
@@ -39,13 +39,13 @@ xtaildown tailgate clk1 bias bias sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 a
 xtailpass tailgate clk1b bias vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ regular threshold, so it stays off in reset at ff_hot
 
 * DELAY CHAIN
-* Only the falling clk1b edge is delayed. A fifth of the tail, on the tail gate itself, charges
+* Only the falling clk1b edge is delayed. A 3.4/12 copy of the tail, on the tail gate itself, charges
 * delay1 once xdelay1n lets go, so t_int follows C/I from the moment the tail turns on and the
 * outputs rise by about the same amount at every corner. No switch sits in series with it,
 * because one there either degenerates it or shares charge with delay1.
 xreleasep release clk1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the tail gate pull-up
 xreleasen release clk1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ releases delay1 with the tail gate
-xdelay1c delay1 tailgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ a fifth of the tail on its own gate charges delay1
+xdelay1c delay1 tailgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ 3.4/12 of the tail on its own gate charges delay1 and sets the window
 xdelay1n delay1 release vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds delay1 low in reset
 xdelay2p delay2 delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise of delay2 in reset
 xdelay2n delay2 delay1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trips on the delay1 ramp near vdd/2
