@@ -219,8 +219,13 @@ waveforms at ff_hot. The table keeps each finding with the fix and the bench tha
        (about 189 uA at ff_hot) and the pre-gain at the clk2 edge is about 1 there. The
        latch decides alone, and the offset shift reaches 3.6 mV worst of 30.
      - serious
-     - L1_FIX
-     - L1_COVER
+     - The tail gate sits on a Vgs/R reference while integrating, and the first stage of the
+       clk2 chain is charged by a copy of the tail, so the window follows C/I and the outputs
+       rise by about the same amount at every corner. Three levers were tried (doc/failures.md).
+       The shift between 0.6 and 0.1 V now meets 1.5 mV at every corner, and the shift to the
+       floor stays in the pending list.
+     - ``offset`` (30 samples) at every corner, ``make breakdown`` outside CI, and the
+       project rows ``pregain`` and ``pair_saturation`` at every corner and common mode.
    * - L2
      - The fixture's input switch dumps 13 to 43 mV of channel charge on the held input, so
        every comparator row ran below its common mode and the floor row below ground.
@@ -271,3 +276,56 @@ waveforms at ff_hot. The table keeps each finding with the fix and the bench tha
      - moderate
      - The floor rows and the floor search of ``offset`` run at 0 V.
      - Project rows of ``decision``, ``offset`` and ``noise`` at the floor.
+
+Review of the comparator bias
+-----------------------------
+
+The reference, the tail-gate driver and the tracking delay chain of L1 add a self-biased block
+to ``clk2_delay``, which changes the architecture. The change was reviewed in the same way,
+from the netlists, the schematic runs at the three corners and the crossings, and scratch decks
+for power-up, idle cycles and a stopped clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - At ff with 1.62 V and 105 C the pregain is 1.17 at 0.6 V, below the project's 1.2, on
+       the schematic. The window and the output rise are held, but the pair's gm/Id is not
+       (overdrive 0.17 to 0.21 V at ff_hot against 0.09 to 0.13 V at ss_cold).
+     - moderate
+     - The drawn blocks lengthen the window, and the crossing is rerun with them. A wider pair
+       would raise gm/Id but adds top-plate parasitic.
+     - The decision crossings in doc/crossings.md.
+   * - B2
+     - The start-up inverter stays on at ff_hot (start-up node 0.59 V, and 0.64 to 0.93 V at
+       ff with cap high over 30 mismatch samples), so part of the reference current flows
+       through the start-up and follows the supply.
+     - moderate
+     - The start-up pull-up is 0.42/6.5 instead of 0.42/4. The node sits at 0.05 V at ff_hot
+       drawn, and the start-up takes 94 ns at ss_cold.
+     - The project row ``bias_startup_off``.
+   * - B3
+     - The start-up rows compare the ramped copy with the device under test, which carried the
+       same stuck start-up, so they could not see B2.
+     - moderate
+     - ``decision`` prints the running reference's start-up node, ``startup_node_v``.
+     - The project row ``bias_startup_off`` at every corner.
+   * - B4
+     - The offset bench searched 0.6 V with the reference in its active state, while bit 9 comes
+       right after two idle cycles with ``bias`` 9.5 to 12.6 mV away from its active level. The
+       worst ff_hot shift moved from 1.32 to 1.37 mV.
+     - minor
+     - The 0.6 V searches decide after an idle cycle with ``en`` low.
+     - ``offset`` at every corner.
+
+Found sound in the same review: start-up from 1 us and 1 ms supply ramps at five corners with
+no second state, reference headroom at 1.62 V and -40 C, bias recovery after ``en`` or the clock
+is held low and after the clock is held high for 500 ns, and power within the 0.4 mW limit.
+The architecture's 60 uW share for the comparator no longer holds, and its start-up statement
+is replaced by the rows above.

@@ -268,3 +268,56 @@ Failures met while building attempt 10:
   and one at its drain shared charge and fired clk2 at once. The tail copy is not switched.
 - The tail node and latch sources charge before the outputs move, and that time does not scale
   as C/I. A 2 uA bleed keeps them near their integration levels in reset.
+
+## Drawn comparator blocks
+
+`sr_latch`, `cmp_core` and `clk2_delay` are drawn by Magic scripts from the kit's device
+generators. Failures met while drawing them:
+
+- Via pads 0.32 um wide on metal1 0.26 um wide left 0.105 um notches (met1.2). Wires that carry
+  a via are now exactly as wide as the pads.
+- A device with one gate contact is off centre, so devices placed at -w/2 came out shifted.
+  Each device is placed by its measured gate edge.
+- Dummy fingers in the input pair's diffusion had sp or sn on a terminal, and LVS kept them,
+  because it drops only a dummy whose terminals are all on one net. The dummies now sit in
+  their own diffusion with every terminal on vdd.
+- The right half of the pair was placed 0.7 um off, which shorted inn to vdd. LVS caught it.
+- With sp beside the tail track and sn not, sn carried 0.8 fF more coupling to the tail. The
+  two tracks now cross at the axis (0.06 fF apart). 0.2 fF from outn to clk2b moves the offset
+  by more than 2.6 mV, and the output crossing was placed to keep the extracted core's own
+  offset at -0.15 to -0.45 mV.
+- The first floor plan of `clk2_delay` ran channel tracks under the delay chain and the 22 um
+  MIM over it, which put 3 fF on delay1 and a 1.22 ns window at tt. The chain now sits at the
+  end of the row, clear of tracks and the MIM.
+- A metal4 bridge crossed the small MIM's bottom-plate strip and shorted clk1b to `bias`. LVS
+  caught it, and the route goes round.
+- Two generated device cells had the same name, and Magic drew the second over the first.
+  Every cell name now carries its W and L.
+- The kit's Magic generators have no `res_high_po` of free width here. The reference resistor is
+  `sky130_fd_pr__res_high_po_1p41` at w=1, which extracts as res_high_po w=1 l=55.
+
+The drawn blocks move the comparator's timing. Extraction added 0.12 ns to the core at
+ss_cold, and about 1.5 fF of wiring on each chain node made the drawn window about 35 % longer
+than the schematic's (1.22 against 0.90 ns at ss_cold), which put the decision time at 1.97 ns
+against the 2.0 ns limit. The chain's tail copy was widened from 2.5 to 3.4 um, which gives a
+1.15 ns window and 1.88 ns at ss_cold. The window shortens only weakly with width, because the
+copy's own drain junction loads delay1, and about 4.3 um would be needed for 1.8 ns.
+
+## Start-up of the tail reference
+
+A review of the reference found its start-up inverter still on at ff_hot. x sits at 0.41 V
+there, the start-up NMOS beat the 0.42/4 pull-up by only 18 %, and the start-up node sat at
+0.59 V, so the start-up devices carried part of the reference current. A longer pull-up lets go,
+but the supply ramp couples into x through its long gate at ss_cold and slows the start. On the
+drawn netlist only 5.4 to 7.6 um met both the start-up row (100 ns) and a low start-up node:
+
+| pull-up length | start-up at ss_cold | start-up node at ff_hot |
+|---|---|---|
+| 4 um | 74 ns | 0.67 V |
+| 6.5 um, kept | 94 ns | 0.053 V |
+| 8 um | 103 ns | 0.036 V |
+| 12 um | 129 ns | 0.02 V |
+
+Margins are thin on both sides. Thirty mismatch seeds of the drawn block gave a worst start-up
+node of 0.080 V at ff_hot and a worst start-up of 100.2 ns at ss_cold (scratch decks, not a
+sign-off bench). The rows `bias_startup_off` and `bias_startup` hold the nominal figures.
