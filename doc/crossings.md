@@ -1,0 +1,63 @@
+# Crossings
+
+The sign-off corners pair slow devices with cold, low supply and high passives, and fast
+devices with hot, high supply and low passives. We ran each block's shortest bench once at the
+crossings that the specification's ranges allow, with `make crossings` (corners in
+benches/extra.toml). Every figure below comes from that run of 2026-12-25, with `sr_latch`,
+`cmp_core` and `clk2_delay` extracted and the other blocks on the schematic.
+
+| crossing | process | supply | temperature | passives |
+|---|---|---|---|---|
+| ss_cold_cap_low | ss | 1.62 V | -40 C | low |
+| ff_hot_cap_high | ff | 1.98 V | 105 C | high |
+| ff_hot_low_supply | ff | 1.62 V | 105 C | low |
+| ss_cold_high_supply | ss | 1.98 V | -40 C | high |
+
+## Sampling switch and array (`sampler`)
+
+| crossing | SNDR | largest Ron | Cp/Ctot | full scale | droop | junction bias | stress |
+|---|---|---|---|---|---|---|---|
+| ss_cold_cap_low | 82.7 dB | 27 ohm | 5.65 % | 2.414 Vpp | 0.0001 LSB | 208 mV | 1.841 V |
+| ff_hot_cap_high | 90.1 dB | 34 ohm | 3.06 % | 2.448 Vpp | 0.059 LSB | 273 mV | 2.030 V |
+| ff_hot_low_supply | 89.5 dB | 41 ohm | 5.34 % | 2.412 Vpp | 0.080 LSB | 190 mV | 1.678 V |
+| ss_cold_high_supply | 80.0 dB | 22 ohm | 3.24 % | 2.449 Vpp | 0.0001 LSB | 241 mV | 2.031 V |
+
+Every sampler row holds at the crossings except `switch_stress` at the two 1.98 V crossings,
+which is the open row of the sign-off corners (listed in signoff/pending).
+
+## Capacitor array (`cdac_step`)
+
+| crossing | total capacitance | slowest step to 0.5 LSB |
+|---|---|---|
+| ss_cold_cap_low | 1.026 pF | 2.87 ns |
+| ff_hot_cap_high | 1.782 pF | 3.69 ns |
+| ff_hot_low_supply | 1.026 pF | 2.37 ns |
+| ss_cold_high_supply | 1.782 pF | 4.53 ns |
+
+Every step settles well inside the 8.3 ns window.
+
+## SR latch (`latch`, extracted)
+
+| crossing | slower of set and reset | q from its rail, unresolved |
+|---|---|---|
+| ss_cold_cap_low | 0.322 ns | 83 uV |
+| ff_hot_cap_high | 0.126 ns | 60 uV |
+| ff_hot_low_supply | 0.212 ns | 80 uV |
+| ss_cold_high_supply | 0.176 ns | 53 uV |
+
+## Comparator (`decision`, at 0.6 V, 0.1 V and 0 V)
+
+| crossing | decision time | lowest pregain | pair margin, worst | t_int | start-up | start-up node |
+|---|---|---|---|---|---|---|
+| ss_cold_cap_low | 1.73 ns | 3.18 | -0.098 V | 1.008 ns | 75 ns | 0.001 V |
+| ff_hot_cap_high | 1.64 ns | 1.62 | -0.122 V | 0.952 ns | 54 ns | 0.335 V |
+| ff_hot_low_supply | 1.74 ns | 1.26 | -0.114 V | 0.883 ns | 46 ns | 0.013 V |
+| ss_cold_high_supply | 1.43 ns | 3.49 | -0.075 V | 0.908 ns | 44 ns | 0.015 V |
+
+The comparator works at every crossing and meets its decision-time, pregain, pair-margin and
+start-up rows. The drawn window lifts the pregain at ff with 1.62 V to 1.26, above the 1.2 row
+that the schematic missed there (finding B1). The start-up node at ff with high passives sits at
+0.335 V against the 0.1 V of `bias_startup_off`: the high resistor lowers x, which weakens the
+start-up NMOS against its pull-up. A longer pull-up fixes it there but starts too slowly at
+ss_cold (doc/failures.md), so the case stands in signoff/pending until the start-up switches off
+on the reference current itself.
