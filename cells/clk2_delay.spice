@@ -23,10 +23,16 @@ xbiasnull bias clk1b sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 27 fF against th
 * START-UP
 * While x is low, startup lifts y, which turns xbiasm2 on, and pulls weakly on bias. Pulling bias
 * hard instead can hold it at x with xbiasm2 and xbiasm1 off, a second stable state.
-xstartp startup x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak enough for xstartn to hold startup near 0 V at ff_hot, strong enough to start within 100 ns at ss_cold
+* The start-up lets go on the reference current, not on x alone, because x sits too low at ff with
+* high resistors for xstartn to win. xsensep copies the reference into sense against the long
+* xsensen, so sense rises only once the reference runs, and xstartkill then holds startup at 0 V.
+xstartp startup x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ strong enough to start within 100 ns at ss_cold
 xstartn startup x vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ a third of xbiasm1, so startup falls before x reaches its final value at every corner
 xstarty bias startup y vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt lifts y high enough to start at ss_cold
 xstartbias bias startup vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weaker than xbiasp1, so bias cannot fall below x
+xsensep sense bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ a quarter of xbiasp1, so it outweighs xsensen at every corner once the reference runs
+xsensen sense vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 12 um long, so it gives way to xsensep and still holds sense low with no reference current
+xstartkill startup sense vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt turns on at a low sense and is far stronger than xstartp
 
 * TAIL GATE DRIVER
 * An inverter of clk1 whose low side is bias. The NMOS sits in a deep n-well with its p-well on

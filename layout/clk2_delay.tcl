@@ -52,6 +52,8 @@ device clk2_nfet_lvt_w0p42_l0p5 $nfet_lvt [list w 0.42 l 0.5 nf 1 {*}$down]
 device clk2_nfet_lvt_w8_l0p5 $nfet_lvt [list w 4 l 0.5 nf 2 {*}$down]
 device clk2_nfet_lvt_w16_l0p5 $nfet_lvt [list w 4 l 0.5 nf 4 {*}$down]
 device clk2_nfet_lvt_w48_l0p5 $nfet_lvt [list w 4 l 0.5 nf 12 {*}$down]
+device clk2_nfet_lvt_w1 $nfet_lvt [list w 1 l 0.15 nf 1 {*}$down]
+device clk2_nfet_w0p42_l12 $nfet [list w 0.42 l 12 nf 1 {*}$down]
 
 load clk2_res
 sky130::sky130_fd_pr__res_high_po_1p41_draw [dict merge [sky130::sky130_fd_pr__res_high_po_1p41_defaults] {w 1 l 55 guard 0}]
@@ -99,11 +101,13 @@ proc via3 {x y} {
 # The upper row holds the PMOS and xtaildown, with their diffusions starting at y = channel.
 # The lower row holds the NMOS, with their diffusions ending at y = 0. A device's x is the left
 # edge of its diffusion. From the left: the bias core, the clock gate and clk1 inverter, the
-# tail gate driver, the mirrors, and the delay chain, which no track passes.
+# tail gate driver, the mirrors, the delay chain, which no track passes, and the start-up sense.
 set channel 2.65
 set track(1) 0.8
 set track(2) 1.3
 set track(3) 1.8
+set vdd_rail 8.95
+set vss_rail -4.6
 
 proc place {inst cell row x} {
     lassign $::diff($cell) x1 y1 x2 y2
@@ -296,17 +300,21 @@ place xdelay3n clk2_nfet_w1_stage lower 42.6
 place xdelay4p clk2_pfet_w4_stage upper 43.6
 place xdelay4n clk2_nfet_w4_stage lower 43.6
 
+place xsensep clk2_pfet_lvt_w1p5_l0p5 upper 46.6
+place xstartkill clk2_nfet_lvt_w1 lower 48.3
+place xsensen clk2_nfet_w0p42_l12 lower 50.0
+
 # BIAS LINES
 # bias and y run on metal2 under the NMOS row, clear of the channel, from the bias core to
-# the mirrors. bias lies nearer the row, so its drops cross no other line, and y is met in
-# metal1 where it must cross bias.
+# the mirrors, and bias goes on to the start-up sense. bias lies nearer the row, so its drops
+# cross no other line, and y is met in metal1 where it must cross bias.
 set line(bias) -2.4
 set line(y) -3.4
 
 # BIAS CORE
 # x runs from the sources of xbiasm2 to the reference past the left end of the lower rail,
 # and through the channel to the gates of xbiasm1, xstartn and xstartp. xbiasm2's gate takes y
-# from a drain of xbiasm1, and startup stays within the core.
+# from a drain of xbiasm1. startup also leaves the core left of xstartp for xstartkill.
 strap xbiasm1 [expr {([col xstartn 0] + [col xstartn 1]) / 2}]
 gatelink xstartp xstartn [col xstartn 2]
 gate xbiasm1 [col xbiasm1 0] 1
@@ -399,25 +407,50 @@ foreach inst {xdelay4p xdelay4n} {
 }
 vwire m2 $link [endpad xdelay4p] [endpad xdelay4n]
 
+# START-UP SENSE
+# The sense devices sit past the chain. bias comes along its line and up to the xsensep gate,
+# and startup runs back to the core on metal2 above the upper rail, where no other line goes.
+set x 46.2
+set y [strap xsensep $x]
+hwire m2 $line(bias) [col xbiasp1 1] $x
+vwire m2 $x $line(bias) $y
+via1 $x $line(bias)
+via1 $x $y
+drop xsensep 0 [strap xstartkill [col xsensep 0]]
+via1 [col xsensep 0] $track(2)
+drop xsensen 0 2
+track 2 [col xsensep 0] [col xsensen 0]
+set x 54.0
+set y [strap xsensen $x]
+vwire m2 $x $y $vdd_rail
+via1 $x $y
+via1 $x $vdd_rail
+set x [col xstartkill 1]
+set y 14.0
+vwire m2 $x [endpad xstartkill] $y
+via1 $x [endpad xstartkill]
+hwire m2 $y 11.5 $x
+vwire m2 11.5 $track(1) $y
+via1 11.5 $track(1)
+track 1 11.5 [col xstartp 0]
+
 # SUPPLIES
 # Sources run straight to the rails. The rails lie on their tap strips.
-set vdd_rail 8.95
-set vss_rail -4.6
 foreach {inst columns} {
     xstartp 1 xgatepe 1 xgatepc 0 xclk1p {0 2} xtailup 1 xreleasep 0 xbiasp2 0 xbiasp1 {0 2}
-    xdelay1c 0 xdelay2p 0 xdelay3p 0 xdelay4p {0 2}
+    xdelay1c 0 xdelay2p 0 xdelay3p 0 xdelay4p {0 2} xsensep 1
 } {
     foreach k $columns {reach $inst $k $vdd_rail}
 }
 foreach {inst columns} {
     xstartn {0 2 4} xbiasm1 {0 2 4 6 8 10 12} xgatene {0 2} xclk1n 1 xreleasen 0 xstartbias 1
-    xdelay1n 0 xdelay2n 0 xdelay3n 0 xdelay4n {0 2}
+    xdelay1n 0 xdelay2n 0 xdelay3n 0 xdelay4n {0 2} xstartkill 0 xsensen 1
 } {
     foreach k $columns {reach $inst $k $vss_rail}
 }
-rect m1 -1.2 [expr {$vdd_rail - 0.24}] 45.1 [expr {$vdd_rail + 0.24}]
-rect m1 -0.6 [expr {$vss_rail - 0.24}] 57.3 [expr {$vss_rail + 0.24}]
-foreach {tap diffusion y x1 x2} [list nsc nsd $vdd_rail 11.8 44.9 psc psd $vss_rail -0.3 57.0] {
+rect m1 -1.2 [expr {$vdd_rail - 0.24}] 54.4 [expr {$vdd_rail + 0.24}]
+rect m1 -0.6 [expr {$vss_rail - 0.24}] 63.0 [expr {$vss_rail + 0.24}]
+foreach {tap diffusion y x1 x2} [list nsc nsd $vdd_rail 11.8 48.0 psc psd $vss_rail -0.3 62.8] {
     rect $diffusion $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
     rect $tap [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
     rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
@@ -427,7 +460,7 @@ foreach {tap diffusion y x1 x2} [list nsc nsd $vdd_rail 11.8 44.9 psc psd $vss_r
 # WELLS
 # xtaildown sits in a hole of the PMOS well over deep n-well, so its p-well is its own. The
 # tap of that well is bias and joins the sources of xtailpass and xtaildown above them.
-rect nwell 11.6 [expr {$channel - 0.5}] 45.1 9.4
+rect nwell 11.6 [expr {$channel - 0.5}] 48.2 9.4
 rect nwell 28.0 0.57 33.75 [expr {$channel - 0.5}]
 rect dnwell 28.4 0.97 33.35 8.73
 box values 29.43um 2.0um 32.32um 7.7um
