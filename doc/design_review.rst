@@ -307,8 +307,9 @@ for power-up, idle cycles and a stopped clock.
        ff with cap high over 30 mismatch samples), so part of the reference current flows
        through the start-up and follows the supply.
      - moderate
-     - The start-up pull-up is 0.42/6.5 instead of 0.42/4. The node sits at 0.05 V at ff_hot
-       drawn, and the start-up takes 94 ns at ss_cold.
+     - A quarter copy of the reference PMOS lifts a sense node, which turns on an NMOS that
+       holds the start-up node low once the reference runs. The node sits at 0.003 V or less
+       at every corner and at the crossings, and the start-up takes 73 ns at ss_cold drawn.
      - The project row ``bias_startup_off``.
    * - B3
      - The start-up rows compare the ramped copy with the device under test, which carried the

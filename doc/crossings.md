@@ -50,14 +50,17 @@ Every step settles well inside the 8.3 ns window.
 | crossing | decision time | lowest pregain | pair margin, worst | t_int | start-up | start-up node |
 |---|---|---|---|---|---|---|
 | ss_cold_cap_low | 1.73 ns | 3.18 | -0.098 V | 1.008 ns | 75 ns | 0.001 V |
-| ff_hot_cap_high | 1.64 ns | 1.62 | -0.122 V | 0.952 ns | 54 ns | 0.335 V |
+| ff_hot_cap_high | 1.64 ns | 1.62 | -0.122 V | 0.952 ns | 54 ns | 0.335 V, 0.003 V after the fix |
 | ff_hot_low_supply | 1.74 ns | 1.26 | -0.114 V | 0.883 ns | 46 ns | 0.013 V |
 | ss_cold_high_supply | 1.43 ns | 3.49 | -0.075 V | 0.908 ns | 44 ns | 0.015 V |
 
-The comparator works at every crossing and meets its decision-time, pregain, pair-margin and
-start-up rows. The drawn window lifts the pregain at ff with 1.62 V to 1.26, above the 1.2 row
-that the schematic missed there (finding B1). The start-up node at ff with high passives sits at
-0.335 V against the 0.1 V of `bias_startup_off`: the high resistor lowers x, which weakens the
-start-up NMOS against its pull-up. A longer pull-up fixes it there but starts too slowly at
-ss_cold (doc/failures.md), so the case stands in signoff/pending until the start-up switches off
-on the reference current itself.
+The comparator works at every crossing and meets its decision-time, pregain and pair-margin
+rows. The drawn window lifts the pregain at ff with 1.62 V to 1.26, above the 1.2 row that the
+schematic missed there (finding B1). The start-up node at ff with high passives sat at 0.335 V
+against the 0.1 V of `bias_startup_off`, because the high resistor lowers x and weakens the
+start-up NMOS against its pull-up. A longer pull-up fixed it there but started too slowly at
+ss_cold, so the start-up now lets go on the reference current itself. A quarter copy of the
+reference PMOS lifts a sense node that turns on an NMOS holding the start-up node low. After
+that change the node reads 0.003 V at ff with high passives and 0.00004 V at ss with low
+passives, with start-up in 31 and 64 ns (`decision` at 0.6 V at those two crossings, rerun
+alone). The other columns are from the run before the change.

@@ -318,6 +318,15 @@ drawn netlist only 5.4 to 7.6 um met both the start-up row (100 ns) and a low st
 | 8 um | 103 ns | 0.036 V |
 | 12 um | 129 ns | 0.02 V |
 
-Margins are thin on both sides. Thirty mismatch seeds of the drawn block gave a worst start-up
-node of 0.080 V at ff_hot and a worst start-up of 100.2 ns at ss_cold (scratch decks, not a
-sign-off bench). The rows `bias_startup_off` and `bias_startup` hold the nominal figures.
+Margins were thin on both sides, and at the crossing of ff with high passives the node sat at
+0.335 V. The start-up now lets go on the reference current itself: a 1.5/0.5 copy of the
+reference PMOS lifts a sense node against a 0.42/12 pull-down, and the sense node turns on an
+NMOS that holds the start-up node at 0 V. The pull-up stays 0.42/6.5. Drawn, the node reads
+0.0005 / 0.0001 / 0.001 V at tt / ss_cold / ff_hot and 0.003 V at ff with high passives, and the
+start-up takes 47 / 73 / 26 ns.
+
+- A 0.5/0.5 sense copy (about 2 uA) could not lift the sense node against a 0.42/8 pull-down
+  gated on vdd, which carries more, and the start-up node stayed at 0.325 V. The copy is now a
+  quarter of the reference PMOS.
+- With the 0.42/8 pull-down the node read 0.029 V at ff with high passives. A 0.42/12 pull-down
+  lifts the sense node further and brings it to 0.003 V.
