@@ -42,7 +42,7 @@ LAYOUTS    := sr_latch clk2_delay cmp_core
 
 layout: $(LAYOUTS:%=$(BUILD)/gds/%.gds)
 
-$(BUILD)/gds/%.gds: layout/%.tcl
+$(BUILD)/gds/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p $(BUILD)/gds
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > $(BUILD)/gds/$*.log 2>&1 || { rm -f $@; exit 1; }

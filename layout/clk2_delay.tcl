@@ -1,10 +1,12 @@
+source layout/draw.tcl
+
 # DEVICE CELLS
 # The generators always draw at the origin of the edit cell, so each size gets its own cell
 # and is placed with getcell. Gate contacts face the channel between the two rows, and
 # min_allc 0 keeps every contact of a short multi-finger gate on that side.
 # Each cell records its diffusion box, the box of its gate contacts and that of the contacts
 # in its last column.
-proc device {cell type params} {
+proc row_device {cell type params} {
     load $cell
     sky130::${type}_draw [dict merge [sky130::${type}_defaults] {guard 0 min_allc 0} $params]
     box values -10um -10um 10um 10um
@@ -29,31 +31,31 @@ set nfet sky130_fd_pr__nfet_01v8
 set nfet_lvt sky130_fd_pr__nfet_01v8_lvt
 set up {topc 0 botc 1}
 set down {topc 1 botc 0}
-device clk2_pfet_w1 $pfet [list w 1 l 0.15 nf 1 {*}$up]
-device clk2_pfet_w2 $pfet [list w 2 l 0.15 nf 1 {*}$up]
-device clk2_pfet_w4 $pfet [list w 2 l 0.15 nf 2 {*}$up]
-device clk2_pfet_w8 $pfet [list w 2 l 0.15 nf 4 {*}$up]
-device clk2_pfet_w0p42_l6p5 $pfet [list w 0.42 l 6.5 nf 1 {*}$up]
-device clk2_pfet_lvt_w1p5_l0p5 $pfet_lvt [list w 1.5 l 0.5 nf 1 {*}$up]
-device clk2_pfet_lvt_w3p4_l0p5 $pfet_lvt [list w 3.4 l 0.5 nf 1 viasrc 0 diffcov 30 {*}$up]
-device clk2_pfet_lvt_w6_l0p5 $pfet_lvt [list w 3 l 0.5 nf 2 {*}$up]
-device clk2_nfet_lvt_w16 $nfet_lvt [list w 4 l 0.15 nf 4 {*}$up]
-device clk2_nfet_w1 $nfet [list w 1 l 0.15 nf 1 {*}$down]
-device clk2_nfet_w1_chain $nfet [list w 1 l 0.15 nf 1 viasrc 0 diffcov 40 {*}$down]
+row_device clk2_pfet_w1 $pfet [list w 1 l 0.15 nf 1 {*}$up]
+row_device clk2_pfet_w2 $pfet [list w 2 l 0.15 nf 1 {*}$up]
+row_device clk2_pfet_w4 $pfet [list w 2 l 0.15 nf 2 {*}$up]
+row_device clk2_pfet_w8 $pfet [list w 2 l 0.15 nf 4 {*}$up]
+row_device clk2_pfet_w0p42_l6p5 $pfet [list w 0.42 l 6.5 nf 1 {*}$up]
+row_device clk2_pfet_lvt_w1p5_l0p5 $pfet_lvt [list w 1.5 l 0.5 nf 1 {*}$up]
+row_device clk2_pfet_lvt_w3p4_l0p5 $pfet_lvt [list w 3.4 l 0.5 nf 1 viasrc 0 diffcov 30 {*}$up]
+row_device clk2_pfet_lvt_w6_l0p5 $pfet_lvt [list w 3 l 0.5 nf 2 {*}$up]
+row_device clk2_nfet_lvt_w16 $nfet_lvt [list w 4 l 0.15 nf 4 {*}$up]
+row_device clk2_nfet_w1 $nfet [list w 1 l 0.15 nf 1 {*}$down]
+row_device clk2_nfet_w1_chain $nfet [list w 1 l 0.15 nf 1 viasrc 0 diffcov 40 {*}$down]
 set bare {topc 0 botc 0}
-device clk2_pfet_w1_stage $pfet [list w 1 l 0.15 nf 1 viasrc 0 diffcov 40 {*}$bare]
-device clk2_pfet_w4_stage $pfet [list w 2 l 0.15 nf 2 viasrc 0 {*}$bare]
-device clk2_nfet_w1_stage $nfet [list w 1 l 0.15 nf 1 viasrc 0 diffcov 40 {*}$bare]
-device clk2_nfet_w4_stage $nfet [list w 2 l 0.15 nf 2 viasrc 0 {*}$bare]
-device clk2_nfet_w2 $nfet [list w 2 l 0.15 nf 1 {*}$down]
-device clk2_nfet_w4 $nfet [list w 2 l 0.15 nf 2 {*}$down]
-device clk2_nfet_w0p42_l1 $nfet [list w 0.42 l 1 nf 1 {*}$down]
-device clk2_nfet_lvt_w0p42_l0p5 $nfet_lvt [list w 0.42 l 0.5 nf 1 {*}$down]
-device clk2_nfet_lvt_w8_l0p5 $nfet_lvt [list w 4 l 0.5 nf 2 {*}$down]
-device clk2_nfet_lvt_w16_l0p5 $nfet_lvt [list w 4 l 0.5 nf 4 {*}$down]
-device clk2_nfet_lvt_w48_l0p5 $nfet_lvt [list w 4 l 0.5 nf 12 {*}$down]
-device clk2_nfet_lvt_w1 $nfet_lvt [list w 1 l 0.15 nf 1 {*}$down]
-device clk2_nfet_w0p42_l12 $nfet [list w 0.42 l 12 nf 1 {*}$down]
+row_device clk2_pfet_w1_stage $pfet [list w 1 l 0.15 nf 1 viasrc 0 diffcov 40 {*}$bare]
+row_device clk2_pfet_w4_stage $pfet [list w 2 l 0.15 nf 2 viasrc 0 {*}$bare]
+row_device clk2_nfet_w1_stage $nfet [list w 1 l 0.15 nf 1 viasrc 0 diffcov 40 {*}$bare]
+row_device clk2_nfet_w4_stage $nfet [list w 2 l 0.15 nf 2 viasrc 0 {*}$bare]
+row_device clk2_nfet_w2 $nfet [list w 2 l 0.15 nf 1 {*}$down]
+row_device clk2_nfet_w4 $nfet [list w 2 l 0.15 nf 2 {*}$down]
+row_device clk2_nfet_w0p42_l1 $nfet [list w 0.42 l 1 nf 1 {*}$down]
+row_device clk2_nfet_lvt_w0p42_l0p5 $nfet_lvt [list w 0.42 l 0.5 nf 1 {*}$down]
+row_device clk2_nfet_lvt_w8_l0p5 $nfet_lvt [list w 4 l 0.5 nf 2 {*}$down]
+row_device clk2_nfet_lvt_w16_l0p5 $nfet_lvt [list w 4 l 0.5 nf 4 {*}$down]
+row_device clk2_nfet_lvt_w48_l0p5 $nfet_lvt [list w 4 l 0.5 nf 12 {*}$down]
+row_device clk2_nfet_lvt_w1 $nfet_lvt [list w 1 l 0.15 nf 1 {*}$down]
+row_device clk2_nfet_w0p42_l12 $nfet [list w 0.42 l 12 nf 1 {*}$down]
 
 load clk2_res
 sky130::sky130_fd_pr__res_high_po_1p41_draw [dict merge [sky130::sky130_fd_pr__res_high_po_1p41_defaults] {w 1 l 55 guard 0}]
@@ -66,23 +68,12 @@ load clk2_delay
 
 # HELPERS
 # Every wire that carries a via is 0.32 um wide, as wide as the via pads.
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
 proc hwire {layer y x1 x2} {
     rect $layer [expr {min($x1, $x2) - 0.16}] [expr {$y - 0.16}] [expr {max($x1, $x2) + 0.16}] [expr {$y + 0.16}]
 }
 
 proc vwire {layer x y1 y2} {
     rect $layer [expr {$x - 0.16}] [expr {min($y1, $y2) - 0.16}] [expr {$x + 0.16}] [expr {max($y1, $y2) + 0.16}]
-}
-
-proc via1 {x y} {
-    hwire m1 $y $x $x
-    hwire m2 $y $x $x
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 proc via2 {x y} {

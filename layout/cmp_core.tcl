@@ -1,17 +1,4 @@
-# DEVICE CELLS
-# The generators always draw at the origin of the edit cell, so each size gets its own cell
-# and is placed with getcell. The gate's box is recorded, and place puts the gate's centre and
-# lower edge where it is asked.
-proc device {cell type gate params} {
-    load $cell
-    sky130::${type}_draw [dict merge [sky130::${type}_defaults] {guard 0} $params]
-    box values -20um -20um 20um 20um
-    select area $gate
-    set bbox [select bbox]
-    set ::gate_x($cell) [expr {([magic::i2u [lindex $bbox 0]] + [magic::i2u [lindex $bbox 2]])/2.0}]
-    set ::gate_bottom($cell) [magic::i2u [lindex $bbox 1]]
-    select clear
-}
+source layout/draw.tcl
 
 # Pair fingers are single devices, so that the two inputs can interleave in one diffusion.
 # Their gate contacts sit on three levels, near, far and dummy, by moving the contact away from
@@ -29,23 +16,6 @@ device cmp_core_bleed sky130_fd_pr__pfet_01v8_lvt pfetlvt {w 0.5 l 0.5 nf 1 topc
 load cmp_core
 
 # HELPERS
-# pair paints a box and its mirror image about x = 0.
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pair {layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    rect $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
 proc via1pair {x y} {
     via1 $x $y
     via1 [expr {-$x}] $y
@@ -272,12 +242,8 @@ rect m1 -0.35 12.605 0.35 12.925
 rect m1 -12.8 13.26 12.8 13.74
 rect m1 -12.8 -2.84 12.8 -2.36
 rect nwell -13.1 0.7 13.1 13.95
-foreach {tap diffusion y} {nsc nsd 13.5 psc psd -2.6} {
-    rect $diffusion -12.7 [expr {$y - 0.205}] 12.7 [expr {$y + 0.205}]
-    rect $tap -12.58 [expr {$y - 0.085}] 12.58 [expr {$y + 0.085}]
-    rect li -12.66 [expr {$y - 0.085}] 12.66 [expr {$y + 0.085}]
-    rect mcon -12.5 [expr {$y - 0.085}] 12.5 [expr {$y + 0.085}]
-}
+tap_strip 12.7 13.5 nsc nsd
+tap_strip 12.7 -2.6 psc psd
 
 # PORTS
 foreach {port layer x1 y1 x2 y2} {

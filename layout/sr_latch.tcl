@@ -1,16 +1,4 @@
-# DEVICE CELLS
-# The generators always draw at the origin of the edit cell, so each size gets its own cell
-# and is placed with getcell. Gate contacts face the channel between the two rows.
-# With a single gate contact the device is off centre, so the gate's lower edge is recorded and
-# place puts that edge where it is asked.
-proc device {cell type gate params} {
-    load $cell
-    sky130::${type}_draw [dict merge [sky130::${type}_defaults] {guard 0} $params]
-    box values -10um -10um 10um 10um
-    select area $gate
-    set ::gate_bottom($cell) [magic::i2u [lindex [select bbox] 1]]
-    select clear
-}
+source layout/draw.tcl
 
 device sr_latch_pfet_w1 sky130_fd_pr__pfet_01v8 pfet {w 1 l 0.15 nf 1 topc 0 botc 1}
 device sr_latch_pfet_w2 sky130_fd_pr__pfet_01v8 pfet {w 2 l 0.15 nf 1 topc 0 botc 1}
@@ -20,27 +8,6 @@ device sr_latch_nfet_w2 sky130_fd_pr__nfet_01v8 nfet {w 2 l 0.15 nf 1 topc 1 bot
 load sr_latch
 
 # HELPERS
-# pair paints a box and its mirror image about x = 0, which is the r side.
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pair {layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    rect $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
-}
-
-proc via1 {x y} {
-    set x1 [expr {$x - 0.16}]
-    set x2 [expr {$x + 0.16}]
-    set y1 [expr {$y - 0.16}]
-    set y2 [expr {$y + 0.16}]
-    rect m1 $x1 $y1 $x2 $y2
-    rect m2 $x1 $y1 $x2 $y2
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
 proc place {cell x y} {
     set y [expr {$y - $::gate_bottom($cell)}]
     box values ${x}um ${y}um ${x}um ${y}um
@@ -110,12 +77,8 @@ pair m1 -2.335 -2.6 -2.105 -2.0
 rect m1 -4.2 4.365 4.2 4.845
 rect m1 -4.2 -2.845 4.2 -2.365
 rect nwell -4.2 1.2 4.2 5.0
-foreach {tap diffusion y} {nsc nsd 4.605 psc psd -2.605} {
-    rect $diffusion -3.9 [expr {$y - 0.205}] 3.9 [expr {$y + 0.205}]
-    rect $tap -3.78 [expr {$y - 0.085}] 3.78 [expr {$y + 0.085}]
-    rect li -3.86 [expr {$y - 0.085}] 3.86 [expr {$y + 0.085}]
-    rect mcon -3.7 [expr {$y - 0.085}] 3.7 [expr {$y + 0.085}]
-}
+tap_strip 3.9 4.605 nsc nsd
+tap_strip 3.9 -2.605 psc psd
 
 # PORTS
 foreach {port x1 y1 x2 y2} {
