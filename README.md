@@ -7,12 +7,18 @@ injects its input current into the latch, with a delayed clk2 that speeds regene
 scale is 2.4 Vpp differential around 0.6 V, from a 1.2 V reference and a 60 MHz clock, twelve
 clock cycles a conversion.
 
+The comparator's tail sits on a Vgs/R current reference while it integrates, and the clk2
+delay chain is charged by a copy of the tail, so the integration window follows the current
+and the pre-gain holds across corners. The comparator core, its SR latch and the clk2 delay
+generator are drawn in Magic and simulated from their extraction. The sampling switch is a
+bootstrapped NMOS, and the switch and the capacitor arrays are still schematics.
+
 ```
  vinp --[sample_switch]--+-- topp --[cdac p]<-- dacp[8:0]
                          |
                          |     +------------- comparator --------------+
                          +---->| cmp_core --> sr_latch --> q           |--> sar_logic --> data[9:0], valid
-                         +---->|   ^ clk1b, clk2b                      |       |
+                         +---->|   ^ clk1b, clk2b, tailgate, bias      |       |
                          |     |   clk2_delay <-- clk, en              |       +--> sample, en, dacp, dacn
                          |     +---------------------------------------+
  vinn --[sample_switch]--+-- topn --[cdac n]<-- dacn[8:0]
@@ -20,38 +26,64 @@ clock cycles a conversion.
 
 ## Results
 
-Every figure below comes from the CI sign-off run (`signoff run signoff/becsar.toml`) of
-2026-12-25, on the schematic netlists with junction areas and estimated wire loads. No block
-is drawn yet, so no figure is extracted.
+Every figure below comes from the CI run of 2026-12-25 on commit ae6b9e6, from a clean clone on
+an 8-core machine (`signoff run signoff/becsar.toml`). In the netlist column, extracted means
+that `cmp_core`, `clk2_delay` and `sr_latch` come from their layout extraction, and mixed means
+that those three are extracted while the sampling switches and the arrays are schematics with
+junction areas and estimated wire loads.
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| decision time, vcm 0.1 and 0.6 V | 2.0 ns | 1.04 | 1.41 | 0.91 | met |
-| offset shift, worst of 30 samples | 1.5 mV | 1.78 | 2.98 | 3.59 | open |
-| input noise, vcm 0.1 and 0.6 V, .noise estimate | 0.8 mV rms | 0.60 | 0.55 | 0.85 | open |
-| codes at eight DC levels against the endpoint fit | 2 LSB | 0.00 | 0.71 | 0.57 | met |
-| SNDR, transistors, 2.42 MHz at -1 dBFS | 55 dB | 61.2 | | | met |
-| SFDR, same record | | 70.1 | | | |
-| power from vdd and vref at 5 MS/s | 0.4 mW | 0.076 | | | met |
-| SNDR, model | 55 dB | | | | not built |
+| row | limit | tt | ss_cold | ff_hot | netlist | status |
+|---|---|---|---|---|---|---|
+| decision time, vcm 0.1 and 0.6 V | 2.0 ns | 1.58 | 1.88 | 1.47 | extracted | met |
+| offset shift 0.6 to 0.1 V, worst of 30 samples | 1.5 mV | 1.29 | 1.13 | 1.25 | extracted | met |
+| input noise, vcm 0.1 and 0.6 V, .noise estimate | 0.8 mV rms | 0.31 | 0.23 | 0.57 | extracted | met |
+| codes at eight DC levels against the endpoint fit | 2 LSB | 0.43 | 0.57 | 0.57 | mixed | met |
+| SNDR, transistors, 2.42 MHz at -1 dBFS | 55 dB | 60.1 | | | mixed | met |
+| SFDR, same 64-sample record | | 69.5 dB | | | mixed | |
+| power from vdd and vref at 5 MS/s | 0.4 mW | 0.174 | | | mixed | met |
+| decision time, stretch | 1.0 ns | 1.58 | 1.88 | 1.47 | extracted | missed |
+| SNDR, model | 55 dB | | | | | not built |
 
-Rows of our own, on the same run:
+The 64-sample transistor sine is a short check at the quantisation limit. Rows of our own, on
+the same run:
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| sampler-only SNDR | 64 dB | 83.9 | 88.4 | 73.9 | met |
-| Cp/Ctot | 8 % | 4.1 | 3.2 | 5.3 | met |
-| full scale, sampler bench | | 2.43 Vpp | 2.45 Vpp | 2.42 Vpp | |
-| codes at +-1.15 V that clip | 0 | 0 | 0 | 0 | met |
-| hold droop | 0.25 LSB | 0.0003 | 0.00004 | 0.075 | met |
-| body junction forward bias | 300 mV | 122 | 155 | 145 | met |
-| switch device stress | 1.98 V | 2.02 | 2.06 | 2.06 | open |
-| decision time, vcm 0.3 V and 15 mV floor | 2.0 ns | 1.05 | 1.40 | 0.91 | met |
-| noise, vcm 0.3 V and 15 mV floor | 0.8 mV rms | 0.69 | 0.51 | 0.97 | open |
-| offset shift to the floor, worst of 30 | 1.5 mV | 2.76 | 3.47 | 5.79 | open |
+| row | limit | tt | ss_cold | ff_hot | netlist | status |
+|---|---|---|---|---|---|---|
+| decision time, vcm 0.3 V and 0 V floor | 2.0 ns | 1.59 | 1.88 | 1.49 | extracted | met |
+| noise, vcm 0.3 V and 0 V floor | 0.8 mV rms | 0.41 | 0.34 | 0.74 | extracted | met |
+| offset shift 0.6 V to the floor, worst of 30 | 1.5 mV | 1.80 | 1.80 | 2.27 | extracted | open |
+| pregain, lowest of four common modes | at least 1.2 | 2.17 | 3.16 | 1.50 | extracted | met |
+| pair Vsd - Vdsat, lowest of four common modes | at least -0.2 V | -0.08 | -0.08 | -0.13 | extracted | met |
+| held common mode against the row's | 2 mV | 0.12 | 0.05 | 0.19 | extracted | met |
+| unresolved q from its rail | 0.16 V | 0.000 | 0.000 | 0.000 | extracted | met |
+| tail bias start-up from a supply ramp | 100 ns | 47 | 73 | 26 | extracted | met |
+| start-up node of the running reference | 0.1 V | 0.0005 | 0.0001 | 0.0013 | extracted | met |
+| sampler-only SNDR | 64 dB | 95.7 | 85.9 | 81.4 | schematic | met |
+| Cp/Ctot | 8 % | 4.12 | 3.24 | 5.35 | schematic | met |
+| full scale, sampler bench | | 2.43 Vpp | 2.45 Vpp | 2.41 Vpp | schematic | |
+| codes at +-1.15 V that clip | 0 | 0 | 0 | 0 | mixed | met |
+| hold droop | 0.25 LSB | 0.0004 | 0.000001 | 0.097 | schematic | met |
+| junction forward bias, switch and array | 300 mV | 216 | 236 | 276 | schematic | met |
+| switch device stress | 1.98 V | 1.86 | 1.87 | 2.03 | schematic | open |
 
 Open rows stand in `signoff/pending` with their reasons, and `doc/failures.md` keeps the
-attempts made on them.
+attempts made on them. The crossings of the specification's ranges are in `doc/crossings.md`.
+
+## Drawn blocks
+
+Each drawn block has its own configuration of kind analog, which requires zero DRC errors in
+the kit's KLayout deck and in Magic's full rules, an LVS match, and its own row on its
+extraction at the three corners (`signoff run signoff/NAME.toml`, same CI run).
+
+| block | area | row | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|---|---|
+| `sr_latch` | 67 um2 | set or reset to q | 0.19 ns | 0.32 ns | 0.13 ns | 0.5 ns |
+| `cmp_core` | 442 um2 | clk1b edge to outputs split by vdd/2 | 1.21 ns | 1.42 ns | 1.19 ns | 1.5 ns |
+| `clk2_delay` | 1456 um2 | integration window | 0.89 ns | 1.12 ns | 0.80 ns | 0.6 to 1.25 ns |
+
+`cmp_core` carries a planted fault (its input pair drawn with one finger short), which LVS
+catches, and `signoff/becsar.toml` a second (the clk2 chain's first stage drawn as a plain
+inverter), which fails the pregain row. Pictures of the layouts are in `doc/`.
 
 ## Running it
 
@@ -64,29 +96,35 @@ The tests of the project's own measurements and logic:
 
     make test
 
-`make build` compiles the conversion logic for d_cosim. `make NAME CORNER=ss_cold` runs one
-bench at one corner, and `make signoff` runs the whole sign-off.
+`make build` compiles the conversion logic for d_cosim and draws the three layouts into
+build/gds with Magic. `make NAME CORNER=ss_cold` runs one bench at one corner, and
+`make signoff` runs the whole sign-off. Outside CI, `make breakdown` steps one comparator
+device's threshold at a time and prints its weight on the offset shift, `make crossings` runs
+each block's shortest bench at the crossings of the specification's ranges, and
+`make layout-png` redraws the layout pictures in doc/.
 
 ## CI time
 
-The CI run of 2026-12-25 on an 8-core machine took 403 s from a clean clone, of which the
-sign-off run took 393 s. Its bench runs add up to 20.7 CPU minutes, as printed by
-`benches/run_times.py` at the end of CI (each ngspice run is single-threaded, so its wall time
-stands for its CPU time):
+The CI run of 2026-12-25 on commit ae6b9e6 took 1495 s on an 8-core machine from a clean clone.
+The converter's sign-off took 1421 s of it and the three drawn blocks 41 s. Its bench runs add
+up to 116 CPU minutes, as printed by `benches/run_times.py` at the end of CI (each ngspice run
+is single-threaded, so its wall time stands for its CPU time), and the planted fault reruns the
+decision bench for about 10 more:
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| offset | 93 | 9.2 |
-| sine | 1 | 5.4 |
-| sampler | 3 | 3.2 |
-| dc_codes | 3 | 2.4 |
-| decision | 12 | 0.4 |
-| noise | 12 | 0.1 |
-| total | 124 | 20.7 |
+| offset | 96 | 80.7 |
+| sine | 1 | 12.1 |
+| decision | 12 | 10.2 |
+| dc_codes | 3 | 6.7 |
+| sampler | 3 | 5.4 |
+| noise | 12 | 1.1 |
+| total | 127 | 116.2 |
 
-A sign-off run held to two cores with `taskset -c 0,1` took 654 s. It ran the same day on the
-commit before `dc_codes` gained its two conversions near full scale, which add about 0.2 CPU
-minutes. This is the case of a 2-core CI machine, which must finish within 120 minutes.
+Extraction splits every finger of the drawn blocks into its own device, which makes each
+comparator run about three times slower than on the schematic. On a 2-core machine the run is
+estimated at 65 to 70 minutes from these CPU minutes, inside the 120 minutes that CI allows,
+but it was not timed there.
 
 ## Tools
 
@@ -95,8 +133,9 @@ with the mismatch samples, and holds each figure to the specification. Its last 
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
 stands in `signoff/pending`, which CI prints.
 
-It also needs ngspice 45 with XSPICE, Verilator, GNU make and the SKY130 PDK under `PDK_ROOT`.
-CI installs scipy, pytest and matplotlib from the package registry.
+It also needs ngspice 45 with XSPICE, Verilator, GNU make, Magic and Netgen for the layouts,
+and the SKY130 PDK under `PDK_ROOT`. The layout pictures use the klayout module of
+`$PYTHON_EXE`. CI installs scipy, pytest and matplotlib from the package registry.
 
 ## Layout of the repository
 
@@ -104,8 +143,9 @@ CI installs scipy, pytest and matplotlib from the package registry.
 |---|---|
 | `cells/` | leaf subcircuits and the wrappers `comparator` and `adc_core` |
 | `rtl/` | `sar_logic` and its d_cosim wrapper |
-| `benches/` | ngspice decks and their post scripts |
+| `benches/` | ngspice decks, their control scripts and post scripts |
+| `layout/` | Magic scripts of the drawn blocks, their shared helpers and the picture script |
 | `becsar/` | spectrum, linearity and log readers in Python |
-| `tests/` | pytest tests |
+| `tests/` | pytest tests, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design-failure notes |
+| `doc/` | design review, design-failure notes, crossings and layout pictures |

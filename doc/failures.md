@@ -248,7 +248,10 @@ ran at 15 mV in these attempts):
   weight keeps growing as the pair goes further into triode (-0.15, -0.27 and -0.04 at the
   floor against 0.04, -0.10 and 0.17 at 0.6 V). The regeneration tails fell from 0.81 to
   0.42 mV at ss_cold.
-- Still open: the shift to the floor at ff_hot. There the lvt pair's gm/Id is about 6.9 and it
+- With the three blocks drawn and the longer drawn window, the CI run of commit ae6b9e6 gives a
+  worst shift of 1.29 / 1.13 / 1.25 mV and noise at the 0 V floor of 0.41 / 0.34 / 0.74 mV,
+  so the floor noise row, 0.81 mV at ff_hot on the schematic, is now met.
+- Still open: the shift to the floor at ff_hot, 2.27 mV drawn. There the lvt pair's gm/Id is about 6.9 and it
   enters triode at the floor (margin -0.135 V). A longer pair (12/0.75 gives about +0.08 V)
   would help but adds top-plate parasitic, which shrinks the full scale below 2.4 Vpp at
   ff_hot.
