@@ -112,8 +112,9 @@ Changes to the architecture
      - Bodies that follow vin from the moment the switch closes forward-bias their
        junctions when vin steps by 1.2 V against the held top plate.
      - moderate
-     - The switch body is released from vss about 1 ns after ``sample`` rises, once the
-       top plate has followed the step, and then follows vin.
+     - The switch body is released from vss after ``sample`` rises, once the top plate has
+       followed the step, and then follows vin. The release takes 1.3 ns at ff_hot to 3.4 ns
+       at ss_cold (``release_ns``), not the 1 ns first written here.
      - ``sampler`` prints ``junction_fwd_mv`` for a full-scale step, with a project row.
    * - A3
      - A hold test with the DAC idle never brings a top plate near the floor, so it misses
