@@ -105,25 +105,26 @@ each block's shortest bench at the crossings of the specification's ranges, and
 
 ## CI time
 
-The CI run of 2026-12-25 on commit ae6b9e6 took 1495 s on an 8-core machine from a clean clone.
-The converter's sign-off took 1421 s of it and the three drawn blocks 41 s. Its bench runs add
-up to 116 CPU minutes, as printed by `benches/run_times.py` at the end of CI (each ngspice run
+The CI run of 2026-12-25 on commit 4c01bdf took 1270 s on an 8-core machine from a clean clone.
+The converter's sign-off took 1216 s of it and the three drawn blocks 40 s. Its bench runs add
+up to 95 CPU minutes, as printed by `benches/run_times.py` at the end of CI (each ngspice run
 is single-threaded, so its wall time stands for its CPU time), and the planted fault reruns the
-decision bench for about 10 more:
+decision bench for about 7 more. Its figures are those of the results above, which come from
+the run of commit ae6b9e6 with the same circuits and benches.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| offset | 96 | 80.7 |
-| sine | 1 | 12.1 |
-| decision | 12 | 10.2 |
-| dc_codes | 3 | 6.7 |
-| sampler | 3 | 5.4 |
-| noise | 12 | 1.1 |
-| total | 127 | 116.2 |
+| offset | 96 | 66.9 |
+| sine | 1 | 10.7 |
+| decision | 12 | 7.0 |
+| dc_codes | 3 | 5.1 |
+| sampler | 3 | 4.0 |
+| noise | 12 | 1.0 |
+| total | 127 | 94.6 |
 
 Extraction splits every finger of the drawn blocks into its own device, which makes each
 comparator run about three times slower than on the schematic. On a 2-core machine the run is
-estimated at 65 to 70 minutes from these CPU minutes, inside the 120 minutes that CI allows,
+estimated at 55 to 65 minutes from these CPU minutes, inside the 120 minutes that CI allows,
 but it was not timed there.
 
 ## Tools
