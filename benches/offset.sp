@@ -68,13 +68,12 @@ end
 
 * REPORT
 * The held common mode is that of the last step of each search, against its own vcm.
+let vcm_held_hi_v = $held1
+echo "vcm_held_hi_v = $&vcm_held_hi_v"
 if $check = 1
   let plant_read_mv = 1e3*($found1 - $found2)
-  let vcm_held_hi_v = $held1
-  echo "vcm_held_hi_v = $&vcm_held_hi_v"
   echo "plant_read_mv = $&plant_read_mv"
 else
-  let vcm_held_hi_v = $held1
   let vcm_held_lo_v = $held2
   let vcm_held_floor_v = $held3
   let vcm_held_error_mv = 1e3*max(max(abs($held1 - 0.6), abs($held2 - 0.1)), abs($held3))
@@ -87,7 +86,6 @@ else
     let shift_mv = 999
     let shift_floor_mv = 999
   end
-  echo "vcm_held_hi_v = $&vcm_held_hi_v"
   echo "vcm_held_lo_v = $&vcm_held_lo_v"
   echo "vcm_held_floor_v = $&vcm_held_floor_v"
   echo "vcm_held_error_mv = $&vcm_held_error_mv"
