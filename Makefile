@@ -7,10 +7,11 @@ VERILATOR_FLAGS := --top-module sar_cosim -Wall
 
 CORNER    ?= tt
 CONFIG    := signoff/becsar.toml
-BENCHES   := decision offset noise sampler dc_codes sine
+BENCHES   := decision offset noise sampler dc_codes sine model
 EXTRA     := cdac_step
 
-.PHONY: build cosim layout layout-png test clean-cosim signoff breakdown crossings $(BENCHES) $(EXTRA)
+.PHONY: build cosim layout layout-png test clean-cosim signoff breakdown crossings logic flow flow-png \
+        model fault-model plots datasheet $(BENCHES) $(EXTRA)
 
 build: cosim layout
 
@@ -61,6 +62,49 @@ $(BENCHES): build
 
 $(EXTRA):
 	signoff sim benches/extra.toml $@ --corner $(CORNER) --out $(BUILD)/sim/$@
+
+# LOGIC AND FLOW
+# Both are also benches of the sign-off run. By hand they work in build/logic and build/flow.
+FLOW_GDS := $(BUILD)/flow/results/sky130hd/sar_logic/base/6_final.gds
+
+logic:
+	bash benches/logic_run.sh
+
+flow:
+	bash flow/run.sh
+
+flow-png: doc/sar_logic_layout.png
+
+doc/sar_logic_layout.png: $(FLOW_GDS) layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
+
+$(FLOW_GDS):
+	bash flow/run.sh
+
+# MODEL UNDER THE ARRAY FAULT
+# The swapped-bits patch is applied to a copy of the checkout, whose model bench then runs at
+# the typical corner without mismatch. Its log is the record of the move of model.sndr_db.
+FAULT_COPY := $(BUILD)/fault-model
+
+fault-model: build
+	rm -rf $(FAULT_COPY)
+	mkdir -p $(FAULT_COPY)/build
+	git ls-files | tar -cf - -T - | tar -xf - -C $(FAULT_COPY)
+	cp -r $(BUILD)/gds $(BUILD)/cosim $(FAULT_COPY)/build/
+	cd $(FAULT_COPY) && patch -p1 < tests/faults/cdac_swapped_bits.patch
+	cd $(FAULT_COPY) && signoff sim signoff/becsar.toml model --corner tt --samples 0 \
+	  --out $(BUILD)/sim/model > $(CURDIR)/$(BUILD)/fault-model.log 2>&1
+	grep "sndr_db" $(BUILD)/fault-model.log
+
+# PLOTS AND DATASHEET
+# Both read the folders of the last sign-off run. RUN names that run in the datasheet.
+RUN ?= the last sign-off run
+
+plots:
+	python3 doc/plots.py build/signoff/becsar/spec doc
+
+datasheet:
+	python3 doc/datasheet.py build/signoff/becsar/spec doc/datasheet.md "$(RUN)"
 
 # SWEEPS OUTSIDE CI
 # breakdown steps one comparator device's threshold at a time, with mismatch off, and needs

@@ -12,8 +12,8 @@
 vvdd vdd 0 {vdd}
 vvref vref_source 0 {vref}
 rref vref_source vref 10
-xdecouple1 vref 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70 mult=1
-xdecouple2 vref 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70 mult=1
+xdecouple1 vref 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70 mf=1
+xdecouple2 vref 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70 mf=1
 
 * SAMPLE AND INPUT
 vsample sample_source 0 pwl(0 {vdd} {track} {vdd} {track+edge} 0)

@@ -22,7 +22,7 @@ vinn inn_source 0 pwl(0 {vcm+0.525}
 
 .control
 set num_threads=1
-save v(vdd) v(valid) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
+save v(vdd) i(vvdd) i(vvref) v(valid) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 tran 100p 2040n
 
 * CODES
@@ -32,7 +32,9 @@ let code = 512*(v(data9) gt half) + 256*(v(data8) gt half) + 128*(v(data7) gt ha
 let code = code + 64*(v(data6) gt half) + 32*(v(data5) gt half) + 16*(v(data4) gt half)
 let code = code + 8*(v(data3) gt half) + 4*(v(data2) gt half) + 2*(v(data1) gt half) + (v(data0) gt half)
 let strobe = v(valid) gt half
-linearize code strobe
+let supply_energy = integ(-v(vdd)*i(vvdd))
+let reference_energy = integ(-1.2*i(vvref))
+linearize code strobe supply_energy reference_energy
 let level = 0
 while level < 10
   let index = floor((20e-9 + 200e-9*(level + 1) + 8.333e-9)/100e-12 + 0.5)
@@ -42,5 +44,17 @@ while level < 10
   echo "valid_$&level = $&strobe_read"
   let level = level + 1
 end
+
+* POWER
+* Averaged over the nine conversions from 220 ns, whose codes are read. The inputs are DC
+* levels, so this is the power of those codes, not of a sine.
+let first = floor(220e-9/100e-12 + 0.5)
+let last = floor(2020e-9/100e-12 + 0.5)
+let vdd_mw = 1e3*(supply_energy[last] - supply_energy[first])/1.8e-6
+let vref_mw = 1e3*(reference_energy[last] - reference_energy[first])/1.8e-6
+let total_mw = vdd_mw + vref_mw
+echo "vdd_power_mw = $&vdd_mw"
+echo "vref_power_mw = $&vref_mw"
+echo "power_mw = $&total_mw"
 .endc
 .end

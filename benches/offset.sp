@@ -7,6 +7,7 @@
 .param vprior=-0.05
 .param plant=0
 .param plant_check=0
+.param model_table=0
 .param tclk={200n/12}
 .param tstart=1n
 .param tstep={tstart+0.5*tclk+0.3n}
@@ -25,6 +26,11 @@ vinn inn_drive 0 pwl(0 {vcm-vprior/2} {tstep} {vcm-vprior/2} {tstep+100p} {vcm-v
 vcheck check_level 0 {plant_check}
 rcheck check_level 0 1meg
 
+* MODEL TABLE
+* model_table set to 1 adds a fourth search at 0.3 V for the converter model's offset table.
+vtable table_level 0 {model_table}
+rtable table_level 0 1meg
+
 * LATCH STATE
 * The SR latch starts at q low. Left to itself the operating point puts it at mid-rail.
 .ic v(q)=0 v(qb)={vdd}
@@ -39,6 +45,8 @@ set root = $ROOT
 op
 let check = v(check_level)
 set check = $&check
+let table = v(table_level)
+set table = $&table
 destroy all
 set range = 0.04
 set steps = 11
@@ -53,6 +61,11 @@ else
   set search_vcm = ( 0.6 0.1 0 )
   set search_plant = ( 0 0 0 )
   set search_idle = ( 1 0 0 )
+  if $table = 1
+    set search_vcm = ( 0.6 0.1 0 0.3 )
+    set search_plant = ( 0 0 0 0 )
+    set search_idle = ( 1 0 0 0 )
+  end
 end
 set search = 1
 foreach level $search_vcm
@@ -94,6 +107,12 @@ else
   echo "shift_mv = $&shift_mv"
   echo "offset_floor_mv = $&offset_floor_mv"
   echo "shift_floor_mv = $&shift_floor_mv"
+  if $table = 1
+    let offset_mid_mv = 1e3*$found4
+    let vcm_held_mid_v = $held4
+    echo "offset_mid_mv = $&offset_mid_mv"
+    echo "vcm_held_mid_v = $&vcm_held_mid_v"
+  end
 end
 .endc
 .end

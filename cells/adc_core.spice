@@ -17,6 +17,6 @@ cw_q q vss 3f $ 30 um of met2 from the SR latch to the logic
 * REFERENCE DECOUPLING
 * 2 x 10 pF holds vref within a few mV while an MSB step takes its charge, and the 10 ohm
 * source recharges it in a few hundred ps
-xdecouple1 vref vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 mult=1 $ about 10 pF
-xdecouple2 vref vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 mult=1 $ about 10 pF
+xdecouple1 vref vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 mf=1 $ about 10 pF
+xdecouple2 vref vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 mf=1 $ about 10 pF
 .ends adc_core

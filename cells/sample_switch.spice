@@ -11,7 +11,7 @@ xh1n hold sample vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87
 * slowly so that pgate can follow it.
 xl1p sample_late hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ long channel, sets the release after sample rises
 xl1n sample_late hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long channel, sets the grounding after the hold edge
-xcl sample_late vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mult=1 m=1 $ 34 fF, with the two above
+xcl sample_late vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mf=1 m=1 $ 34 fF, with the two above
 xl2p ground sample_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, so the plates fall slowly enough for xmpb
 xl2n ground sample_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long channel, so the body is released gradually
 xmbh bottom ground vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16 $ holds the bottom plate while the gate charges
@@ -21,17 +21,17 @@ xmbh bottom ground vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.
 * tracking. pgate sits on the bottom plate while tracking and on the boosted plate in hold, so
 * no device of the bootstrap sees more than the capacitor voltage. The n-well of the PMOS sits
 * on the boosted plate, the highest node of the cell.
-xcb boost bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1 $ 1.8 pF, about ten times the gate node
+xcb boost bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1 m=1 $ 1.8 pF, about ten times the gate node
 xmt boost gate vdd boost sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharges the capacitor within 10 ns
 xmg gate pgate boost boost sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, wider loads pgate and weakens the hold edge
 xmin bottom gate vin vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ p-well time constant near 0.5 ns, several times the top plate's
-xcc bottom vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 mult=1 m=1 $ 133 fF, takes the last gate charge at the hold edge and slows the release
+xcc bottom vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 mf=1 m=1 $ 133 fF, takes the last gate charge at the hold edge and slows the release
 
 * HOLD EDGE
 * The rising hold edge lifts pgate through xck close to the boosted plate, which turns xmg off
 * before the gate moves. xmd then discharges the gate onto the bottom plate and xmpb finishes
 * pgate. No device ties the gate to vss, so none sees vin plus the capacitor voltage.
-xck pgate hold sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1 m=1 $ 102 fF, twice the rest of pgate; 5 by 5 fails at cap low and 1.62 V
+xck pgate hold sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1 m=1 $ 102 fF, twice the rest of pgate; 5 by 5 fails at cap low and 1.62 V
 cckplate hold vss 2f $ met3 plate of xck, 53 um2 at 12.37 aF/um2 and 29 um at 40.99 aF/um
 xmpu vdd hold pgate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ helps the lift when vin is low, off once pgate passes vdd
 xmd gate pgate bottom bottom sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ in the p-well of xmn, wider lifts the body further above the held top plate

@@ -76,9 +76,11 @@ Findings on the plan
    * - DR8
      - A 1 % unit sigma gives 0.27 mV rms of DAC error, not 0.2 mV.
      - moderate
-     - The budget uses the kit's 0.41 % for the 1 by 1 um unit.
-     - Not built yet: the error budget and its known-answer test are open in the pending
-       list.
+     - The budget was to use 0.41 % for the 1 by 1 um unit. The kit's model gives 2.87 %,
+       and `cdac` passed ``mult``, which the model ignores, so every weight drew one unit's
+       sigma. `cdac` now passes ``mf``, and the budget takes the kit's formula.
+     - ``tests/test_budget.py`` (1 % gives 0.265 mV at full scale, the kit's 2.87 %), and
+       the ``sndr`` row on the model with ten mismatch samples at each corner.
    * - DR9
      - Ten common modes a model sample put the run at about 230 CPU minutes.
      - moderate

@@ -1,0 +1,206 @@
+import csv
+import re
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from becsar import budget, params  # noqa: E402
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+CONFIGS = ["signoff/becsar.limits.toml", "signoff/becsar.toml"]
+BEGIN = "<!-- BEGIN {name}: written by doc/datasheet.py from a sign-off run; edit the script, not the table -->"
+END = "<!-- END {name} -->"
+
+# Where each bench's figures come from.
+SOURCES = {
+    "decision": "extracted",
+    "offset": "extracted",
+    "noise": "extracted, .noise estimate",
+    "sampler": "schematic",
+    "dc_codes": "mixed",
+    "sine": "mixed",
+    "model": "model",
+    "logic": "RTL",
+    "flow": "routed layout",
+}
+
+
+def fail(message):
+    sys.exit(f"datasheet: {message}")
+
+
+def rows():
+    specs = []
+    for config in CONFIGS:
+        specs += tomllib.loads(Path(config).read_text()).get("spec", [])
+    return specs
+
+
+def values(spec_folder):
+    path = spec_folder / "values.csv"
+    if not path.is_file():
+        fail(f"no {path}")
+    table = defaultdict(lambda: defaultdict(list))
+    with path.open() as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split()[0].split(",")[0]
+            corner = next((name for name in CORNERS if corner.startswith(name)), corner)
+            try:
+                table[record["row"]][corner].append(float(record["value"]))
+            except ValueError:
+                fail(f"{path}: {record['row']} at {record['where']} is not a number: {record['value']!r}")
+    return table
+
+
+def statuses(spec_folder):
+    # signoff's own verdict on each row, from its table, in the order of the rows.
+    path = spec_folder / "table.md"
+    if not path.is_file():
+        fail(f"no {path}")
+    found = {}
+    for line in path.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 8:
+            found[cells[0]] = cells[7]
+    return found
+
+
+def worst(numbers, spec):
+    if not numbers:
+        return None
+    return min(numbers) if "min" in spec and "max" not in spec else max(numbers)
+
+
+def number(value):
+    if value is None:
+        return ""
+    if value == 0 or 0.01 <= abs(value) < 1e4:
+        return f"{value:.3g}" if abs(value) < 100 else f"{value:.1f}"
+    return f"{value:.2e}"
+
+
+def limit(spec):
+    unit = f" {spec['unit']}" if spec.get("unit") else ""
+    if "min" in spec and "max" in spec:
+        return f"{spec['min']} to {spec['max']}{unit}"
+    return (f"at least {spec['min']}" if "min" in spec else f"at most {spec['max']}") + unit
+
+
+def row_table(specs, table, verdicts, stretch):
+    lines = ["| row | limit | tt | ss_cold | ff_hot | source | status |", "|---|---|---|---|---|---|---|"]
+    for spec in specs:
+        if bool(spec.get("stretch")) != stretch:
+            continue
+        bench = spec["figure"].split(".")[0]
+        cells = [number(worst(table[spec["name"]].get(corner, []), spec)) for corner in CORNERS]
+        status = verdicts.get(spec.get("about", ""), "not in the run's table")
+        lines.append(f"| {spec['name']} | {limit(spec)} | " + " | ".join(cells)
+                     + f" | {SOURCES.get(bench, bench)} | {status} |")
+    return lines
+
+
+def log_figures(path, names):
+    if not path.is_file():
+        fail(f"no {path}")
+    text = path.read_text()
+    found = {}
+    for name in names:
+        match = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
+        if len(match) != 1:
+            fail(f"{path}: {name} printed {len(match)} times")
+        found[name] = float(match[0])
+    return found
+
+
+def walden(power_mw, runs):
+    enob = float(np.median([run["enob"] for run in runs]))
+    return 1e15 * 1e-3 * power_mw / (2 ** enob * 5e6)
+
+
+def schreier(power_mw, runs):
+    sndr = float(np.median([run["sndr_db"] for run in runs]))
+    return sndr + 10 * np.log10(2.5e6 / (1e-3 * power_mw))
+
+
+def converter_table(spec_folder):
+    lines = ["| figure | tt | ss_cold | ff_hot | source |", "|---|---|---|---|---|"]
+    figures = {corner: log_figures(spec_folder / "dc_codes" / corner / "command.log",
+                                   ["midscale_error_lsb", "gain_error_pct", "vdd_power_mw", "vref_power_mw", "power_mw"])
+               for corner in CORNERS}
+    model = {corner: [] for corner in CORNERS}
+    for folder in sorted((spec_folder / "model").glob("*")):
+        corner = next((name for name in CORNERS if folder.name.startswith(name)), None)
+        if corner:
+            model[corner].append(log_figures(folder / "command.log", ["sndr_db", "sfdr_db", "enob"]))
+    for corner in CORNERS:
+        if not model[corner]:
+            fail(f"no model run at {corner}")
+    entries = [
+        ("offset at midscale, LSB", lambda corner: figures[corner]["midscale_error_lsb"], "mixed"),
+        ("gain error over the eight DC levels, %", lambda corner: figures[corner]["gain_error_pct"], "mixed"),
+        ("power at the DC levels, mW", lambda corner: figures[corner]["power_mw"], "mixed"),
+        ("of which vref, mW", lambda corner: figures[corner]["vref_power_mw"], "mixed"),
+        ("model SNDR, median of the samples, dB", lambda corner: float(np.median([run["sndr_db"] for run in model[corner]])), "model"),
+        ("model SNDR, worst sample, dB", lambda corner: min(run["sndr_db"] for run in model[corner]), "model"),
+        ("model SFDR, worst sample, dB", lambda corner: min(run["sfdr_db"] for run in model[corner]), "model"),
+        ("model ENOB, worst sample, bits", lambda corner: min(run["enob"] for run in model[corner]), "model"),
+        ("Walden figure of merit, fJ a step", lambda corner: walden(figures[corner]["power_mw"], model[corner]), "mixed and model"),
+        ("Schreier figure of merit, dB", lambda corner: schreier(figures[corner]["power_mw"], model[corner]), "mixed and model"),
+    ]
+    for label, pick, source in entries:
+        lines.append(f"| {label} | " + " | ".join(number(pick(corner)) for corner in CORNERS) + f" | {source} |")
+    return lines
+
+
+def budget_table(spec_folder, table):
+    # The budget of each corner's first mismatch sample, with the sampler's distortion and droop
+    # from the sampler bench at the same corner.
+    columns = {}
+    for corner in CORNERS:
+        folder = spec_folder / "model" / f"{corner}_sample_1"
+        values = params.read(folder / "model.params")
+        sampler_sndr = table["sampler_sndr"].get(corner)
+        droop = table["hold_droop"].get(corner)
+        if not sampler_sndr or not droop:
+            fail(f"no sampler figures at {corner}")
+        parts = budget.contributions(values, sampler_sndr[0], droop[0], budget.kit_unit_sigma())
+        model_sndr = log_figures(folder / "command.log", ["sndr_db"])["sndr_db"]
+        columns[corner] = (parts, budget.sndr_db(parts), model_sndr)
+    names = list(columns["tt"][0])
+    lines = ["| contributor, mV rms | tt | ss_cold | ff_hot |", "|---|---|---|---|"]
+    for name in names:
+        lines.append(f"| {name.replace('_', ' ')} | " + " | ".join(number(1e3 * columns[corner][0][name]) for corner in CORNERS) + " |")
+    lines.append("| budget SNDR, dB | " + " | ".join(number(columns[corner][1]) for corner in CORNERS) + " |")
+    lines.append("| model SNDR of the same sample, dB | " + " | ".join(number(columns[corner][2]) for corner in CORNERS) + " |")
+    return lines
+
+
+def replace(text, name, lines):
+    begin, end = BEGIN.format(name=name), END.format(name=name)
+    if text.count(begin) != 1 or text.count(end) != 1:
+        fail(f"the datasheet lacks exactly one {name} block")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return head + begin + "\n" + "\n".join(lines) + "\n" + end + tail
+
+
+def main():
+    if len(sys.argv) != 4:
+        fail("usage: python3 doc/datasheet.py SPEC_FOLDER doc/datasheet.md 'the run that made the figures'")
+    spec_folder, sheet, run = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
+    specs, table, verdicts = rows(), values(spec_folder), statuses(spec_folder)
+    text = sheet.read_text()
+    text = replace(text, "rows", row_table(specs, table, verdicts, stretch=False))
+    text = replace(text, "stretch", row_table(specs, table, verdicts, stretch=True))
+    text = replace(text, "converter", converter_table(spec_folder))
+    text = replace(text, "budget", budget_table(spec_folder, table))
+    text = replace(text, "run", [f"Every figure in the tables above comes from {run}."])
+    sheet.write_text(text)
+
+
+if __name__ == "__main__":
+    main()

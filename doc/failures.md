@@ -333,3 +333,39 @@ start-up takes 47 / 73 / 26 ns.
   quarter of the reference PMOS.
 - With the 0.42/8 pull-down the node read 0.029 V at ff with high passives. A 0.42/12 pull-down
   lifts the sense node further and brings it to 0.003 V.
+
+## Array mismatch drawn at one unit's area
+
+The kit's `cap_mim_m3_1` draws its mismatch as 2.8 % of C over the square root of
+`wc lc mf`, and it has no `mult` parameter. `cdac` passed `mult=N` with `m=N`, which ngspice
+took without a word, so every weight drew the sigma of a single unit. A throwaway deck of 200
+instances (ngspice 45, `tt_mm`, run outside signoff) read 2.87 % on a 256-unit weight with
+`mult` and 0.18 % with `mf`. `cdac` now passes `mf=N`. No CI row had run the arrays with
+mismatch before the model, so no earlier figure changes.
+
+The same model gives a 1 by 1 um unit 2.87 %, not the 0.41 % that the plan's budget took. At
+-1 dBFS both arrays then add about 0.84 mV rms of DAC error, against 0.68 mV of quantisation,
+which costs about 2 dB of SNDR.
+
+## Real-number model against the transistors
+
+The model's codes at the eight DC levels, with its noise off, are held to within 1 LSB of the
+transistors' at the same corner. At tt (`make dc_codes`, runs of 2026-12-25):
+
+| attempt | array bench | codes off | largest difference |
+|---|---|---|---|
+| 1 | steps of both sides at once from 1.2 V, pedestal with both sides at one level, 25 ns holds | every level nearer midscale | 2 LSB |
+| 2 | the four largest weights stepped alone from mid-range | no change beyond 0.14 LSB of the MSB | 2 LSB |
+| 3 | pedestal with the n side at 1.2 V less the p side's level | one level by 1 LSB less | 2 LSB |
+| 4 | each side steps alone, with 175 ns holds as in a conversion | every level by 1 LSB toward midscale | 1 LSB |
+
+A trace of the converter's top plates at -1.05 V showed the cause of the first three. When
+one side steps, the other follows by about 0.14 % through the comparator's input pair, so
+stepping both sides together read each step 0.28 % too large for a conversion, in which only
+one side steps at a time. The array bench now steps each side alone and takes the other's fall
+off. The same trace shows each decision leaving the higher top plate about 0.5 mV lower after
+reset at 0.09 V, and about 0.1 mV at 0.02 V, which the model does not carry.
+
+A pedestal measured at five levels and joined by straight lines put a -64 dBc third harmonic in
+the model's spectrum at tt, which a straight-line fit removed (70 dB SFDR). The bench now
+measures the pedestal at ten levels, which include the sides of the eight DC levels.
