@@ -104,7 +104,7 @@ plots:
 	python3 doc/plots.py build/signoff/becsar/spec doc
 
 datasheet:
-	python3 doc/datasheet.py build/signoff/becsar/spec doc/datasheet.md "$(RUN)"
+	python3 doc/datasheet.py build/signoff/becsar/spec "$(RUN)"
 
 # SWEEPS OUTSIDE CI
 # breakdown steps one comparator device's threshold at a time, with mismatch off, and needs

@@ -189,17 +189,28 @@ def replace(text, name, lines):
 
 
 def main():
-    if len(sys.argv) != 4:
-        fail("usage: python3 doc/datasheet.py SPEC_FOLDER doc/datasheet.md 'the run that made the figures'")
-    spec_folder, sheet, run = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
+    if len(sys.argv) != 3:
+        fail("usage: python3 doc/datasheet.py SPEC_FOLDER 'the run that made the figures'")
+    spec_folder, run = Path(sys.argv[1]), sys.argv[2]
     specs, table, verdicts = rows(), values(spec_folder), statuses(spec_folder)
+    blocks = {
+        "rows": row_table(specs, table, verdicts, stretch=False),
+        "stretch": row_table(specs, table, verdicts, stretch=True),
+        "converter": converter_table(spec_folder),
+        "budget": budget_table(spec_folder, table),
+        "run": [f"Every figure in the tables above comes from {run}."],
+    }
+
+    # The datasheet holds every block and the README the specification's rows, so both show
+    # the same figures.
+    sheet = Path("doc/datasheet.md")
     text = sheet.read_text()
-    text = replace(text, "rows", row_table(specs, table, verdicts, stretch=False))
-    text = replace(text, "stretch", row_table(specs, table, verdicts, stretch=True))
-    text = replace(text, "converter", converter_table(spec_folder))
-    text = replace(text, "budget", budget_table(spec_folder, table))
-    text = replace(text, "run", [f"Every figure in the tables above comes from {run}."])
+    for name, lines in blocks.items():
+        text = replace(text, name, lines)
     sheet.write_text(text)
+    readme = Path("README.md")
+    text = replace(readme.read_text(), "rows", blocks["rows"])
+    readme.write_text(replace(text, "run", blocks["run"]))
 
 
 if __name__ == "__main__":

@@ -11,7 +11,9 @@ The comparator's tail sits on a Vgs/R current reference while it integrates, and
 delay chain is charged by a copy of the tail, so the integration window follows the current
 and the pre-gain holds across corners. The comparator core, its SR latch and the clk2 delay
 generator are drawn in Magic and simulated from their extraction. The sampling switch is a
-bootstrapped NMOS, and the switch and the capacitor arrays are still schematics.
+bootstrapped NMOS, and the switch and the capacitor arrays are still schematics. A
+real-number model in SystemVerilog, around the same conversion logic, takes its parameters
+from block simulations at each corner and mismatch sample and carries the long records.
 
 ```
  vinp --[sample_switch]--+-- topp --[cdac p]<-- dacp[8:0]
@@ -26,47 +28,21 @@ bootstrapped NMOS, and the switch and the capacitor arrays are still schematics.
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-25 on commit ae6b9e6, from a clean clone on
-an 8-core machine (`signoff run signoff/becsar.toml`). In the netlist column, extracted means
-that `cmp_core`, `clk2_delay` and `sr_latch` come from their layout extraction, and mixed means
-that those three are extracted while the sampling switches and the arrays are schematics with
-junction areas and estimated wire loads.
+The table holds every row of the specification and every row of our own, with the worst
+figure at each corner. In the source column, extracted means that `cmp_core`, `clk2_delay` and
+`sr_latch` come from their layout extraction, mixed means the whole converter on transistors
+with those three extracted and the sampling switches and arrays as schematics, and model means
+the real-number model with parameters from block simulations at the same corner and mismatch
+sample. `doc/datasheet.md` carries the same table with the converter's offset, gain, power,
+dynamic figures and error budget at each corner.
 
-| row | limit | tt | ss_cold | ff_hot | netlist | status |
-|---|---|---|---|---|---|---|
-| decision time, vcm 0.1 and 0.6 V | 2.0 ns | 1.58 | 1.88 | 1.47 | extracted | met |
-| offset shift 0.6 to 0.1 V, worst of 30 samples | 1.5 mV | 1.29 | 1.13 | 1.25 | extracted | met |
-| input noise, vcm 0.1 and 0.6 V, .noise estimate | 0.8 mV rms | 0.31 | 0.23 | 0.57 | extracted | met |
-| codes at eight DC levels against the endpoint fit | 2 LSB | 0.43 | 0.57 | 0.57 | mixed | met |
-| SNDR, transistors, 2.42 MHz at -1 dBFS | 55 dB | 60.1 | | | mixed | met |
-| SFDR, same 64-sample record | | 69.5 dB | | | mixed | |
-| power from vdd and vref at 5 MS/s | 0.4 mW | 0.174 | | | mixed | met |
-| decision time, stretch | 1.0 ns | 1.58 | 1.88 | 1.47 | extracted | missed |
-| SNDR, model | 55 dB | | | | | not built |
+<!-- BEGIN rows: written by doc/datasheet.py from a sign-off run; edit the script, not the table -->
+<!-- END rows -->
 
-The 64-sample transistor sine is a short check at the quantisation limit. Rows of our own, on
-the same run:
+<!-- BEGIN run: written by doc/datasheet.py from a sign-off run; edit the script, not the table -->
+<!-- END run -->
 
-| row | limit | tt | ss_cold | ff_hot | netlist | status |
-|---|---|---|---|---|---|---|
-| decision time, vcm 0.3 V and 0 V floor | 2.0 ns | 1.59 | 1.88 | 1.49 | extracted | met |
-| noise, vcm 0.3 V and 0 V floor | 0.8 mV rms | 0.41 | 0.34 | 0.74 | extracted | met |
-| offset shift 0.6 V to the floor, worst of 30 | 1.5 mV | 1.80 | 1.80 | 2.27 | extracted | open |
-| pregain, lowest of four common modes | at least 1.2 | 2.17 | 3.16 | 1.50 | extracted | met |
-| pair Vsd - Vdsat, lowest of four common modes | at least -0.2 V | -0.08 | -0.08 | -0.13 | extracted | met |
-| held common mode against the row's | 2 mV | 0.12 | 0.05 | 0.19 | extracted | met |
-| unresolved q from its rail | 0.16 V | 0.000 | 0.000 | 0.000 | extracted | met |
-| tail bias start-up from a supply ramp | 100 ns | 47 | 73 | 26 | extracted | met |
-| start-up node of the running reference | 0.1 V | 0.0005 | 0.0001 | 0.0013 | extracted | met |
-| sampler-only SNDR | 64 dB | 95.7 | 85.9 | 81.4 | schematic | met |
-| Cp/Ctot | 8 % | 4.12 | 3.24 | 5.35 | schematic | met |
-| full scale, sampler bench | | 2.43 Vpp | 2.45 Vpp | 2.41 Vpp | schematic | |
-| codes at +-1.15 V that clip | 0 | 0 | 0 | 0 | mixed | met |
-| hold droop | 0.25 LSB | 0.0004 | 0.000001 | 0.097 | schematic | met |
-| junction forward bias, switch and array | 300 mV | 216 | 236 | 276 | schematic | met |
-| switch device stress | 1.98 V | 1.86 | 1.87 | 2.03 | schematic | open |
-
-Open rows stand in `signoff/pending` with their reasons, and `doc/failures.md` keeps the
+Missed rows stand in `signoff/pending` with their reasons, and `doc/failures.md` keeps the
 attempts made on them. The crossings of the specification's ranges are in `doc/crossings.md`.
 
 ## Drawn blocks
@@ -81,27 +57,48 @@ extraction at the three corners (`signoff run signoff/NAME.toml`, same CI run).
 | `cmp_core` | 442 um2 | clk1b edge to outputs split by vdd/2 | 1.21 ns | 1.42 ns | 1.19 ns | 1.5 ns |
 | `clk2_delay` | 1456 um2 | integration window | 0.89 ns | 1.12 ns | 0.80 ns | 0.6 to 1.25 ns |
 
-`cmp_core` carries a planted fault (its input pair drawn with one finger short), which LVS
-catches, and `signoff/becsar.toml` a second (the clk2 chain's first stage drawn as a plain
-inverter), which fails the pregain row. Pictures of the layouts are in `doc/`.
+Pictures of the layouts are in `doc/`.
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, and each must fail its
+row.
+
+| fault | patch | caught by |
+|---|---|---|
+| the input pair of `cmp_core` drawn with one finger short | `tests/faults/cmp_core_pair_fingers.patch` | LVS of `signoff/cmp_core.toml` |
+| the clk2 chain's first stage drawn as a plain inverter | `tests/faults/clk2_short_chain.patch` | `pregain` |
+| the drivers of weights 32 and 16 of `cdac` on each other's bit | `tests/faults/cdac_swapped_bits.patch` | `dc_codes` |
+| the last comparison never stored by `sar_logic` | `tests/faults/sar_logic_skip_lsb.patch` | `logic_bench` |
+
+The swapped bits also move the model, because the model bench measures the array's steps in
+the order of the bits. <!-- BEGIN fault-model --> <!-- END fault-model -->
 
 ## Running it
 
 The main job converts the eight DC levels, and two near full scale, with the whole converter
-on transistors at tt:
+on transistors at tt, then runs the model with its noise off on the same levels:
 
     make dc_codes
 
-The tests of the project's own measurements and logic:
+The tests of the project's own measurements, model and logic:
 
     make test
 
 `make build` compiles the conversion logic for d_cosim and draws the three layouts into
-build/gds with Magic. `make NAME CORNER=ss_cold` runs one bench at one corner, and
-`make signoff` runs the whole sign-off. Outside CI, `make breakdown` steps one comparator
-device's threshold at a time and prints its weight on the offset shift, `make crossings` runs
-each block's shortest bench at the crossings of the specification's ranges, and
-`make layout-png` redraws the layout pictures in doc/.
+build/gds with Magic. `make NAME CORNER=ss_cold` runs one bench at one corner (for example
+`make model`, which simulates the blocks, writes the model's parameters and runs its record of
+4096 samples), and `make signoff` runs the whole sign-off. `make logic` runs the logic's
+self-checking bench and its reset test, and `make flow` routes `sar_logic` with the stock
+OpenROAD flow and prints its violations and slacks. After a sign-off run, `make plots` and
+`make datasheet RUN="..."` redraw the plots and rewrite the tables of the datasheet and of this
+file from its folders.
+
+Outside CI, `make breakdown` steps one comparator device's threshold at a time and prints its
+weight on the offset shift, `make crossings` runs each block's shortest bench at the crossings
+of the specification's ranges, `make fault-model` runs the model bench on a copy with the
+array fault applied, and `make layout-png` and `make flow-png` redraw the layout pictures in
+doc/.
 
 ## CI time
 
@@ -134,9 +131,11 @@ with the mismatch samples, and holds each figure to the specification. Its last 
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
 stands in `signoff/pending`, which CI prints.
 
-It also needs ngspice 45 with XSPICE, Verilator, GNU make, Magic and Netgen for the layouts,
-and the SKY130 PDK under `PDK_ROOT`. The layout pictures use the klayout module of
-`$PYTHON_EXE`. CI installs scipy, pytest and matplotlib from the package registry.
+It also needs ngspice 45 with XSPICE, Verilator, Icarus Verilog (the model, the logic's
+benches and its reset test), GNU make, Magic and Netgen for the layouts, Yosys and OpenROAD
+with OpenROAD-flow-scripts under `FLOW_HOME` for the logic's flow, and the SKY130 PDK under
+`PDK_ROOT`. The layout pictures use the klayout module of `$PYTHON_EXE`. CI installs scipy,
+pytest and matplotlib from the package registry.
 
 ## Layout of the repository
 
@@ -144,9 +143,11 @@ and the SKY130 PDK under `PDK_ROOT`. The layout pictures use the klayout module 
 |---|---|
 | `cells/` | leaf subcircuits and the wrappers `comparator` and `adc_core` |
 | `rtl/` | `sar_logic` and its d_cosim wrapper |
-| `benches/` | ngspice decks, their control scripts and post scripts |
+| `model/` | the real-number model around `sar_logic`, its testbench and an ideal parameter set |
+| `flow/` | the OpenROAD flow configuration, constraints and script of `sar_logic` |
+| `benches/` | ngspice decks, their control scripts, command benches and the logic's benches |
 | `layout/` | Magic scripts of the drawn blocks, their shared helpers and the picture script |
-| `becsar/` | spectrum, linearity and log readers in Python |
+| `becsar/` | block simulations, model runner, error budget, spectrum, linearity and log readers |
 | `tests/` | pytest tests, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design-failure notes, crossings and layout pictures |
+| `doc/` | datasheet, design review, design-failure notes, crossings, plots and their scripts |

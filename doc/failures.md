@@ -369,3 +369,32 @@ reset at 0.09 V, and about 0.1 mV at 0.02 V, which the model does not carry.
 A pedestal measured at five levels and joined by straight lines put a -64 dBc third harmonic in
 the model's spectrum at tt, which a straight-line fit removed (70 dB SFDR). The bench now
 measures the pedestal at ten levels, which include the sides of the eight DC levels.
+
+## Model SNDR with the kit's array mismatch (open)
+
+The first sign-off run with the model (working tree of commit 41eb7da, 2026-12-25) put the
+worst of ten mismatch samples at 49.50 dB at tt, 50.31 dB at ss_cold and 49.05 dB at ff_hot,
+against 55 dB. The sample with the smallest array mismatch reads 58.2, 58.6 and 55.7 dB. The
+budget of the worst samples puts most of the loss in the DAC steps of the sample, about
+2.3 mV rms, against 0.84 mV expected from the kit's 2.87 % unit sigma. Their largest weights sit
+up to three sigma from binary.
+
+We then scaled each sample's step errors in the model to the sigma of a larger unit, with
+everything else as measured (`/tmp` script over the run's `model.params`, the same seeds):
+
+| unit | unit sigma | worst at tt | worst at ff_hot | vref power at tt | sampler-only SNDR at ff_hot |
+|---|---|---|---|---|---|
+| 1 by 1 um, as built | 2.87 % | 49.50 dB | 49.05 dB | 5.9 uW | 81.4 dB |
+| 2 by 2 um | 1.42 % | 54.55 dB | 53.68 dB | 20 uW | 71 dB |
+| 2.5 by 2.5 um | 1.13 % | 55.78 dB | 54.80 dB | 30 uW | 67 dB |
+| 3 by 3 um | 0.94 % | 56.54 dB | 55.47 dB | 42 uW | 64 dB |
+
+The first row is measured (sine at tt, sampler at ff_hot). The power and sampler columns of the
+larger units only scale those figures with the unit's capacitance, since the switch's tracking
+distortion grows with the array it drives.
+
+With no array mismatch at all, ff_hot reaches about 57.1 dB, because the comparator's noise at
+the floor (0.78 mV at ff_hot) and the quantisation already take most of the 1.35 mV that 55 dB
+allows. A unit large enough to leave margin at ff_hot needs a wider sampling switch as well,
+and the comparator's noise at low common mode must come down. None of this is built in the
+circuits yet.
