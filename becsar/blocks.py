@@ -4,6 +4,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from becsar import params
+
 ROOT = Path(__file__).resolve().parents[1]
 
 # Common modes of the model's comparator table: the floor, then the specification's points.
@@ -184,12 +186,4 @@ def model_parameters(env):
 
 
 def _interpolate(points, level):
-    levels = [point[0] for point in points]
-    values = [point[1] for point in points]
-    if level <= levels[0]:
-        return values[0]
-    for index in range(1, len(levels)):
-        if level <= levels[index]:
-            fraction = (level - levels[index - 1]) / (levels[index] - levels[index - 1])
-            return values[index - 1] + fraction * (values[index] - values[index - 1])
-    return values[-1]
+    return params.interpolate([point[0] for point in points], [point[1] for point in points], level)

@@ -6,7 +6,7 @@ import numpy as np
 from becsar import params, spectrum
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = ["rtl/sar_logic.sv", "model/becsar_model.sv", "model/model_tb.sv"]
+SOURCES = ["rtl/sar_logic.sv", "model/becsar_model.sv", "model/bench_clock.sv", "model/model_tb.sv"]
 
 RECORD = 4096
 SIGNAL_BIN = 1983           # near 31/64 of fs, odd so that every code phase is distinct

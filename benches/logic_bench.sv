@@ -4,14 +4,13 @@
 
 module logic_bench;
 
-  localparam real HALF_PERIOD_PS = 200000.0 / 24.0;   // 60 MHz, 200 ns a conversion
   localparam real START_PS = 20000.0;
   localparam real CHECK_DELAY_PS = 1000.0;
   localparam real RESET_DELAY_PS = 3000.0;
   localparam real LSB_V = 1.2 / 512.0;
   localparam int  REPORT_MAX = 20;
 
-  logic       clk = 1'b0;
+  logic       clk;
   logic       rst_n;
   real        vinp = 0.6;
   real        vinn = 0.6;
@@ -66,16 +65,7 @@ module logic_bench;
   endtask
 
   // CLOCK
-  initial begin
-    longint edge_index;
-    #(START_PS);
-    edge_index = 0;
-    forever begin
-      clk = ~clk;
-      edge_index++;
-      #(START_PS + edge_index * HALF_PERIOD_PS - $realtime);
-    end
-  end
+  bench_clock #(.START_PS(START_PS)) clock (.clk(clk));
 
   // REFERENCE SEQUENCE
   // cycle is counted here from the clock and reset alone. It is -1 from reset until the

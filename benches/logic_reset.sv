@@ -4,14 +4,13 @@
 
 module logic_reset;
 
-  localparam real HALF_PERIOD_PS = 200000.0 / 24.0;   // 60 MHz, 200 ns a conversion
   localparam real START_PS = 20000.0;
   localparam real CHECK_DELAY_PS = 1000.0;
   localparam real RESET_DELAY_PS = 3000.0;
   localparam int  CONVERSIONS = 4;
   localparam int  REPORT_MAX = 20;
 
-  logic       clk = 1'b0;
+  logic       clk;
   logic       rst_n;
   logic       q;
   logic       sample, en, valid;
@@ -48,16 +47,7 @@ module logic_reset;
   endtask
 
   // CLOCK
-  initial begin
-    longint edge_index;
-    #(START_PS);
-    edge_index = 0;
-    forever begin
-      clk = ~clk;
-      edge_index++;
-      #(START_PS + edge_index * HALF_PERIOD_PS - $realtime);
-    end
-  end
+  bench_clock #(.START_PS(START_PS)) clock (.clk(clk));
 
   always @(clk) if (checking) begin
     #(CHECK_DELAY_PS);

@@ -12,8 +12,9 @@ fail() {
 
 # COMPILE
 iverilog -g2012 -o "$work/logic_bench.vvp" "$root/rtl/sar_logic.sv" \
-  "$root/model/becsar_model.sv" "$root/benches/logic_bench.sv" || fail "logic_bench does not compile"
-iverilog -g2012 -o "$work/logic_reset.vvp" "$root/rtl/sar_logic.sv" \
+  "$root/model/becsar_model.sv" "$root/model/bench_clock.sv" "$root/benches/logic_bench.sv" \
+  || fail "logic_bench does not compile"
+iverilog -g2012 -o "$work/logic_reset.vvp" "$root/rtl/sar_logic.sv" "$root/model/bench_clock.sv" \
   "$root/benches/logic_reset.sv" || fail "logic_reset does not compile"
 
 # RUN

@@ -1,10 +1,8 @@
-"""Types out benches/model_array_stimulus.inc, the sources of the model's array bench.
-
-Every cycle is a conversion's 200 ns, 25 ns tracking and 175 ns holding, so the boost
-capacitor recharges as in the converter before each track.
-"""
 from pathlib import Path
 
+# CYCLES
+# Every cycle is a conversion's 200 ns, 25 ns tracking and 175 ns holding, so the boost
+# capacitor recharges as in the converter before each track.
 PERIOD_NS = 200
 TRACK_NS = 25
 EDGE = "{edge}"

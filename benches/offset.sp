@@ -27,7 +27,8 @@ vcheck check_level 0 {plant_check}
 rcheck check_level 0 1meg
 
 * MODEL TABLE
-* model_table set to 1 adds a fourth search at 0.3 V for the converter model's offset table.
+* model_table set to 1 adds a fourth search at 0.3 V for the converter model's offset table,
+* and takes 9 steps a search (0.16 mV) instead of 11.
 vtable table_level 0 {model_table}
 rtable table_level 0 1meg
 
@@ -65,6 +66,7 @@ else
     set search_vcm = ( 0.6 0.1 0 0.3 )
     set search_plant = ( 0 0 0 0 )
     set search_idle = ( 1 0 0 0 )
+    set steps = 9
   end
 end
 set search = 1

@@ -43,6 +43,8 @@ Findings on the plan
      - The comparator is sized for the floor. Decision, offset and noise also run at the
        floor common mode.
      - Project rows of ``decision``, ``offset`` and ``noise`` at the floor, every corner.
+       The model interpolates offset and noise over 0, 0.1, 0.3 and 0.6 V from its own
+       block simulations, and ``model_agreement`` holds its codes to the transistors'.
    * - DR4
      - The pair is in strong inversion at 0.1 V and near threshold at 0.6 V, so the pre-gain
        changes several-fold and the latch offset shows up as a shift.
@@ -65,6 +67,8 @@ Findings on the plan
      - moderate
      - Regular-Vt NMOS with its body at vss in hold.
      - The hold part of ``sampler`` (``droop_lsb``) with a project row at every corner.
+       The model carries the droop rates that its array bench measures at the floor with
+       vin at 0 V and 1.2 V.
    * - DR7
      - An unresolved decision drives both latch inputs high together, and a NOR latch
        leaves q mid-rail with a race on release. A deck that repeats one polarity shows a
@@ -77,8 +81,8 @@ Findings on the plan
      - A 1 % unit sigma gives 0.27 mV rms of DAC error, not 0.2 mV.
      - moderate
      - The budget was to use 0.41 % for the 1 by 1 um unit. The kit's model gives 2.87 %,
-       and `cdac` passed ``mult``, which the model ignores, so every weight drew one unit's
-       sigma. `cdac` now passes ``mf``, and the budget takes the kit's formula.
+       and ``cdac`` passed ``mult``, which the model ignores, so every weight drew one unit's
+       sigma. ``cdac`` now passes ``mf``, and the budget takes the kit's formula.
      - ``tests/test_budget.py`` (1 % gives 0.265 mV at full scale, the kit's 2.87 %), and
        the ``sndr`` row on the model with ten mismatch samples at each corner.
    * - DR9

@@ -4,14 +4,13 @@
 
 module model_tb;
 
-  localparam real HALF_PERIOD_PS = 200000.0 / 24.0;   // 60 MHz, 200 ns a conversion
   localparam real START_PS = 20000.0;
   localparam real CONVERSION_PS = 200000.0;
   localparam real TRACK_STEP_PS = 250.0;              // the model's own step
   localparam real PI = 3.14159265358979;
   localparam int  LEVELS_MAX = 64;
 
-  logic       clk = 1'b0;
+  logic       clk;
   logic       rst_n;
   real        vinp = 0.6;
   real        vinn = 0.6;
@@ -102,20 +101,12 @@ module model_tb;
   end
 
   // CLOCK AND RESET
-  // rst_n starts unknown, so that its first value is a falling edge. Each clock edge is placed
-  // from its index, so every conversion lasts exactly 200 ns.
+  // rst_n starts unknown, so that its first value is a falling edge.
+  bench_clock #(.START_PS(START_PS)) clock (.clk(clk));
+
   initial begin
-    longint edge_index;
     rst_n = 1'b0;
-    #(START_PS - 5000.0);
-    rst_n = 1'b1;
-    #(5000.0);
-    edge_index = 0;
-    forever begin
-      clk = ~clk;
-      edge_index++;
-      #(START_PS + edge_index * HALF_PERIOD_PS - $realtime);
-    end
+    #(START_PS - 5000.0) rst_n = 1'b1;
   end
 
   // CODES

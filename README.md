@@ -72,7 +72,9 @@ row.
 | the last comparison never stored by `sar_logic` | `tests/faults/sar_logic_skip_lsb.patch` | `logic_bench` |
 
 The swapped bits also move the model, because the model bench measures the array's steps in
-the order of the bits. <!-- BEGIN fault-model --> <!-- END fault-model -->
+the order of the bits. At tt with no mismatch, `make fault-model` on commit cc2f33a gave a model
+SNDR of 26.36 dB (SFDR 35.16 dB), against 59.02 dB (SFDR 76.5 dB) for the same bench on the
+unpatched tree (`signoff sim signoff/becsar.toml model --corner tt --samples 0`, 2026-12-25).
 
 ## Running it
 
