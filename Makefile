@@ -100,7 +100,7 @@ fault-model: build
 # Both read the folders of the last sign-off run. RUN names that run in the datasheet.
 RUN ?= the last sign-off run
 
-plots:
+plots: layout-png
 	python3 doc/plots.py build/signoff/becsar/spec doc
 
 datasheet:

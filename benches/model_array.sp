@@ -63,7 +63,7 @@ let down_from = 10*200n + 4n
 let down_to = 10*200n + 24n
 let up_from = 11*200n + 4n
 let up_to = 11*200n + 24n
-foreach level 0.05 0.15 0.25 0.35 0.45 0.55 0.65 0.75 0.85 0.95 1.05 1.15
+foreach level 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1
   foreach side p n
     meas tran down_at when v(vin{$side})=$level fall=1 from=$&down_from to=$&down_to
     meas tran up_at when v(vin{$side})=$level rise=1 from=$&up_from to=$&up_to
