@@ -57,7 +57,7 @@ def values(spec_folder):
 
 
 def statuses(spec_folder):
-    # signoff's own verdict on each row, from its table, in the order of the rows.
+    # signoff's own verdict on each row, from its table, by the row's words and its limit.
     path = spec_folder / "table.md"
     if not path.is_file():
         fail(f"no {path}")
@@ -65,8 +65,15 @@ def statuses(spec_folder):
     for line in path.read_text().splitlines()[2:]:
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) == 8:
-            found[cells[0]] = cells[7]
+            found[(cells[0], cells[1])] = cells[7].replace(" on the schematic", "")
     return found
+
+
+def table_limit(spec):
+    # The limit as signoff's table writes it.
+    if "min" in spec and "max" in spec:
+        return f"at least {spec['min']:g}, at most {spec['max']:g}"
+    return f"at least {spec['min']:g}" if "min" in spec else f"at most {spec['max']:g}"
 
 
 def worst(numbers, spec):
@@ -97,9 +104,9 @@ def row_table(specs, table, verdicts, stretch):
             continue
         bench = spec["figure"].split(".")[0]
         cells = [number(worst(table[spec["name"]].get(corner, []), spec)) for corner in CORNERS]
-        status = verdicts.get(spec.get("about", ""), "not in the run's table")
-        lines.append(f"| {spec['name']} | {limit(spec)} | " + " | ".join(cells)
-                     + f" | {SOURCES.get(bench, bench)} | {status} |")
+        status = verdicts.get((spec.get("about", ""), table_limit(spec)), "not in the run's table")
+        source = "model against mixed" if spec["name"] == "model_agreement" else SOURCES.get(bench, bench)
+        lines.append(f"| {spec['name']} | {limit(spec)} | " + " | ".join(cells) + f" | {source} | {status} |")
     return lines
 
 
@@ -143,7 +150,7 @@ def converter_table(spec_folder):
         ("offset at midscale, LSB", lambda corner: figures[corner]["midscale_error_lsb"], "mixed"),
         ("gain error over the eight DC levels, %", lambda corner: figures[corner]["gain_error_pct"], "mixed"),
         ("power at the DC levels, mW", lambda corner: figures[corner]["power_mw"], "mixed"),
-        ("of which vref, mW", lambda corner: figures[corner]["vref_power_mw"], "mixed"),
+        ("of which from vref, uW", lambda corner: 1e3 * figures[corner]["vref_power_mw"], "mixed"),
         ("model SNDR, median of the samples, dB", lambda corner: float(np.median([run["sndr_db"] for run in model[corner]])), "model"),
         ("model SNDR, worst sample, dB", lambda corner: min(run["sndr_db"] for run in model[corner]), "model"),
         ("model SFDR, worst sample, dB", lambda corner: min(run["sfdr_db"] for run in model[corner]), "model"),

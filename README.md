@@ -37,9 +37,45 @@ sample. `doc/datasheet.md` carries the same table with the converter's offset, g
 dynamic figures and error budget at each corner.
 
 <!-- BEGIN rows: written by doc/datasheet.py from a sign-off run; edit the script, not the table -->
+| row | limit | tt | ss_cold | ff_hot | source | status |
+|---|---|---|---|---|---|---|
+| decision_time | at most 2.0 ns | 1.58 | 1.88 | 1.47 | extracted | met |
+| offset_shift | at most 1.5 mV | 1.29 | 1.13 | 1.25 | extracted | met |
+| input_noise | at most 0.8 mV rms | 0.313 | 0.229 | 0.565 | extracted, .noise estimate | met |
+| dc_codes | at most 2.0 LSB | 0.429 | 0.571 | 0.571 | mixed | met |
+| sine_tt | at least 55 dB | 60.1 |  |  | mixed | met |
+| power | at most 0.4 mW | 0.174 |  |  | mixed | met |
+| sndr | at least 55 dB | 49.5 | 50.2 | 49.1 | model | missed |
+| model_agreement | at most 1.0 LSB | 1 | 1 | 1 | model against mixed | met |
+| logic_bench | at most 0 | 0 |  |  | RTL | met |
+| logic_reset | at most 0 | 0 |  |  | RTL | met |
+| flow_violations | at most 0 | 0 |  |  | routed layout | met |
+| flow_setup_slow | at least 0 ns | 0.571 |  |  | routed layout | met |
+| flow_hold_slow | at least 0 ns | 0.342 |  |  | routed layout | met |
+| flow_setup_fast | at least 0 ns | 2.36 |  |  | routed layout | met |
+| flow_hold_fast | at least 0 ns | 0.2 |  |  | routed layout | met |
+| sampler_sndr | at least 64 dB | 95.7 | 85.9 | 81.4 | schematic | met |
+| top_plate_parasitic | at most 8 % | 4.12 | 3.24 | 5.35 | schematic | met |
+| hold_droop | at most 0.25 LSB | 4.13e-04 | 8.53e-07 | 0.0973 | schematic | met |
+| junction_forward_bias | at most 300 mV | 216.4 | 236.1 | 275.9 | schematic | met |
+| decision_time_low_cm | at most 2.0 ns | 1.59 | 1.88 | 1.48 | extracted | met |
+| input_noise_low_cm | at most 0.8 mV rms | 0.409 | 0.339 | 0.743 | extracted, .noise estimate | met |
+| offset_shift_floor | at most 1.5 mV | 1.8 | 1.8 | 2.27 | extracted | missed |
+| offset_known_answer | 1.95 to 2.05 mV | 1.99 | 2.03 | 1.99 | extracted | met |
+| unresolved_q_at_rail | at most 0.16 V | 2.22e-16 | 0 | 1.00e-06 | extracted | met |
+| switch_stress | at most 1.98 V | 1.86 | 1.87 | 2.03 | schematic | missed |
+| no_clipping_near_full_scale | at most 0 | 0 | 0 | 0 | mixed | met |
+| held_common_mode | at most 2 mV | 0.0109 | 8.30e-03 | 0.0142 | extracted | met |
+| held_common_mode_offset | at most 2 mV | 0.118 | 0.051 | 0.188 | extracted | met |
+| pregain | at least 1.2 | 2.17 | 3.16 | 1.5 | extracted | met |
+| pair_saturation | at least -0.2 V | -0.0805 | -0.0777 | -0.131 | extracted | met |
+| bias_startup | at most 100 ns | 46.6 | 73.3 | 25.8 | extracted | met |
+| bias_startup_level | at most 3 mV | 6.38e-04 | 3.45e-05 | 1.78e-04 | extracted | met |
+| bias_startup_off | at most 0.1 V | 4.53e-04 | 7.79e-05 | 1.25e-03 | extracted | met |
 <!-- END rows -->
 
 <!-- BEGIN run: written by doc/datasheet.py from a sign-off run; edit the script, not the table -->
+Every figure in the tables above comes from the CI run of commit f603261 on a clean clone, 2026-12-25 (`signoff run signoff/becsar.toml`).
 <!-- END run -->
 
 Missed rows stand in `signoff/pending` with their reasons, and `doc/failures.md` keeps the
@@ -104,27 +140,32 @@ doc/.
 
 ## CI time
 
-The CI run of 2026-12-25 on commit 4c01bdf took 1270 s on an 8-core machine from a clean clone.
-The converter's sign-off took 1216 s of it and the three drawn blocks 40 s. Its bench runs add
-up to 95 CPU minutes, as printed by `benches/run_times.py` at the end of CI (each ngspice run
-is single-threaded, so its wall time stands for its CPU time), and the planted fault reruns the
-decision bench for about 7 more. Its figures are those of the results above, which come from
-the run of commit ae6b9e6 with the same circuits and benches.
+The sign-off of the converter in the CI run of commit f603261 took 1460 s on an 8-core machine
+from a clean clone, of which the four planted faults took 330 s. Its bench runs add up to 148
+CPU minutes, as printed by `benches/run_times.py` at the end of CI (each ngspice run is
+single-threaded, so its wall time stands for its CPU time, and the flow runs OpenROAD on two
+threads).
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| offset | 96 | 66.9 |
-| sine | 1 | 10.7 |
-| decision | 12 | 7.0 |
-| dc_codes | 3 | 5.1 |
-| sampler | 3 | 4.0 |
-| noise | 12 | 1.0 |
-| total | 127 | 94.6 |
+| offset | 96 | 63.0 |
+| model | 30 | 51.9 |
+| sine | 1 | 9.9 |
+| dc_codes | 3 | 8.6 |
+| decision | 12 | 8.0 |
+| sampler | 3 | 4.2 |
+| flow | 1 | 1.7 |
+| noise | 12 | 0.9 |
+| logic | 1 | 0.1 |
+| total | 159 | 148.2 |
 
-Extraction splits every finger of the drawn blocks into its own device, which makes each
-comparator run about three times slower than on the schematic. On a 2-core machine the run is
-estimated at 55 to 65 minutes from these CPU minutes, inside the 120 minutes that CI allows,
-but it was not timed there.
+A model run takes about 100 s: 19 s for the array bench, 43 s for the four offset searches,
+19 s for the four noise runs and 20 s for the model itself (Icarus, 4098 conversions). A
+`dc_codes` run adds the same block simulations to its transistor run. Extraction splits every
+finger of the drawn blocks into its own device, which makes each comparator run about three
+times slower than on the schematic. On a 2-core machine the whole run is estimated at about
+90 minutes from these CPU minutes, inside the 120 minutes that CI allows, but it was not timed
+there.
 
 ## Tools
 

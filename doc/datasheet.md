@@ -68,11 +68,50 @@ and mismatch sample. Rows that stand in the pending list are missed and named th
 their attempts.
 
 <!-- BEGIN rows: written by doc/datasheet.py from a sign-off run; edit the script, not the table -->
+| row | limit | tt | ss_cold | ff_hot | source | status |
+|---|---|---|---|---|---|---|
+| decision_time | at most 2.0 ns | 1.58 | 1.88 | 1.47 | extracted | met |
+| offset_shift | at most 1.5 mV | 1.29 | 1.13 | 1.25 | extracted | met |
+| input_noise | at most 0.8 mV rms | 0.313 | 0.229 | 0.565 | extracted, .noise estimate | met |
+| dc_codes | at most 2.0 LSB | 0.429 | 0.571 | 0.571 | mixed | met |
+| sine_tt | at least 55 dB | 60.1 |  |  | mixed | met |
+| power | at most 0.4 mW | 0.174 |  |  | mixed | met |
+| sndr | at least 55 dB | 49.5 | 50.2 | 49.1 | model | missed |
+| model_agreement | at most 1.0 LSB | 1 | 1 | 1 | model against mixed | met |
+| logic_bench | at most 0 | 0 |  |  | RTL | met |
+| logic_reset | at most 0 | 0 |  |  | RTL | met |
+| flow_violations | at most 0 | 0 |  |  | routed layout | met |
+| flow_setup_slow | at least 0 ns | 0.571 |  |  | routed layout | met |
+| flow_hold_slow | at least 0 ns | 0.342 |  |  | routed layout | met |
+| flow_setup_fast | at least 0 ns | 2.36 |  |  | routed layout | met |
+| flow_hold_fast | at least 0 ns | 0.2 |  |  | routed layout | met |
+| sampler_sndr | at least 64 dB | 95.7 | 85.9 | 81.4 | schematic | met |
+| top_plate_parasitic | at most 8 % | 4.12 | 3.24 | 5.35 | schematic | met |
+| hold_droop | at most 0.25 LSB | 4.13e-04 | 8.53e-07 | 0.0973 | schematic | met |
+| junction_forward_bias | at most 300 mV | 216.4 | 236.1 | 275.9 | schematic | met |
+| decision_time_low_cm | at most 2.0 ns | 1.59 | 1.88 | 1.48 | extracted | met |
+| input_noise_low_cm | at most 0.8 mV rms | 0.409 | 0.339 | 0.743 | extracted, .noise estimate | met |
+| offset_shift_floor | at most 1.5 mV | 1.8 | 1.8 | 2.27 | extracted | missed |
+| offset_known_answer | 1.95 to 2.05 mV | 1.99 | 2.03 | 1.99 | extracted | met |
+| unresolved_q_at_rail | at most 0.16 V | 2.22e-16 | 0 | 1.00e-06 | extracted | met |
+| switch_stress | at most 1.98 V | 1.86 | 1.87 | 2.03 | schematic | missed |
+| no_clipping_near_full_scale | at most 0 | 0 | 0 | 0 | mixed | met |
+| held_common_mode | at most 2 mV | 0.0109 | 8.30e-03 | 0.0142 | extracted | met |
+| held_common_mode_offset | at most 2 mV | 0.118 | 0.051 | 0.188 | extracted | met |
+| pregain | at least 1.2 | 2.17 | 3.16 | 1.5 | extracted | met |
+| pair_saturation | at least -0.2 V | -0.0805 | -0.0777 | -0.131 | extracted | met |
+| bias_startup | at most 100 ns | 46.6 | 73.3 | 25.8 | extracted | met |
+| bias_startup_level | at most 3 mV | 6.38e-04 | 3.45e-05 | 1.78e-04 | extracted | met |
+| bias_startup_off | at most 0.1 V | 4.53e-04 | 7.79e-05 | 1.25e-03 | extracted | met |
 <!-- END rows -->
 
 The stretch rows gate nothing.
 
 <!-- BEGIN stretch: written by doc/datasheet.py from a sign-off run; edit the script, not the table -->
+| row | limit | tt | ss_cold | ff_hot | source | status |
+|---|---|---|---|---|---|---|
+| decision_time_stretch | at most 1.0 ns | 1.58 | 1.88 | 1.47 | extracted | missed (stretch) |
+| sndr_stretch | at least 58 dB | 49.5 | 50.2 | 49.1 | model | missed (stretch) |
 <!-- END stretch -->
 
 ## Converter at each corner
@@ -84,6 +123,18 @@ transistors at tt is a short check that sits at the quantisation limit and canno
 below about -64 dBc.
 
 <!-- BEGIN converter: written by doc/datasheet.py from a sign-off run; edit the script, not the table -->
+| figure | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|
+| offset at midscale, LSB | -0.5 | -0.5 | -0.5 | mixed |
+| gain error over the eight DC levels, % | -1.45 | -2.12 | -0.67 | mixed |
+| power at the DC levels, mW | 0.174 | 0.137 | 0.252 | mixed |
+| of which from vref, uW | 5.9 | 7.5 | 4.5 | mixed |
+| model SNDR, median of the samples, dB | 54.8 | 55.3 | 53.5 | model |
+| model SNDR, worst sample, dB | 49.5 | 50.2 | 49.1 | model |
+| model SFDR, worst sample, dB | 54.1 | 54.3 | 54.2 | model |
+| model ENOB, worst sample, bits | 7.94 | 8.05 | 7.86 | model |
+| Walden figure of merit, fJ a step | 77.4 | 57.6 | 129.9 | mixed and model |
+| Schreier figure of merit, dB | 156.4 | 157.9 | 153.5 | mixed and model |
 <!-- END converter -->
 
 ## Error budget
@@ -93,6 +144,17 @@ mismatch taken from the kit's unit sigma rather than from the sample's own steps
 compared with the model's SNDR of the same sample.
 
 <!-- BEGIN budget: written by doc/datasheet.py from a sign-off run; edit the script, not the table -->
+| contributor, mV rms | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| quantisation | 0.677 | 0.677 | 0.677 |
+| comparator noise | 0.421 | 0.328 | 0.767 |
+| offset shift | 9.41e-03 | 0.0166 | 0.0167 |
+| dac mismatch | 0.836 | 0.836 | 0.836 |
+| ktc | 0.0795 | 0.0615 | 0.103 |
+| sampler distortion | 0.0124 | 0.0383 | 0.0646 |
+| hold droop | 5.58e-04 | 1.15e-06 | 0.132 |
+| budget SNDR, dB | 56.3 | 56.5 | 55.1 |
+| model SNDR of the same sample, dB | 54.3 | 54.8 | 52.3 |
 <!-- END budget -->
 
 ## Sampling switch
@@ -122,4 +184,5 @@ the gain and offset errors, is untrimmed.
 ## Source of the figures
 
 <!-- BEGIN run: written by doc/datasheet.py from a sign-off run; edit the script, not the table -->
+Every figure in the tables above comes from the CI run of commit f603261 on a clean clone, 2026-12-25 (`signoff run signoff/becsar.toml`).
 <!-- END run -->
