@@ -140,24 +140,25 @@ doc/.
 
 ## CI time
 
-The sign-off of the converter in the CI run of commit f603261 took 1460 s on an 8-core machine
-from a clean clone, of which the four planted faults took 330 s. Its bench runs add up to 148
-CPU minutes, as printed by `benches/run_times.py` at the end of CI (each ngspice run is
-single-threaded, so its wall time stands for its CPU time, and the flow runs OpenROAD on two
-threads).
+The CI run of commit b04835a took 1541 s on an 8-core machine from a clean clone and exited 0.
+The converter's sign-off took 1468 s of it, of which its three planted faults took 343 s, and
+the three drawn blocks 37 s. Its bench runs add up to 148 CPU minutes, as printed by
+`benches/run_times.py` at the end of CI (each ngspice run is single-threaded, so its wall time
+stands for its CPU time, and the flow runs OpenROAD on two threads). Its figures are exactly
+those of the run of f603261 that the results above come from.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| offset | 96 | 63.0 |
-| model | 30 | 51.9 |
-| sine | 1 | 9.9 |
-| dc_codes | 3 | 8.6 |
-| decision | 12 | 8.0 |
-| sampler | 3 | 4.2 |
-| flow | 1 | 1.7 |
-| noise | 12 | 0.9 |
+| offset | 96 | 61.5 |
+| model | 30 | 54.4 |
+| sine | 1 | 10.3 |
+| dc_codes | 3 | 8.8 |
+| decision | 12 | 6.4 |
+| sampler | 3 | 3.8 |
+| flow | 1 | 1.4 |
+| noise | 12 | 0.8 |
 | logic | 1 | 0.1 |
-| total | 159 | 148.2 |
+| total | 159 | 147.5 |
 
 A model run takes about 100 s: 19 s for the array bench, 43 s for the four offset searches,
 19 s for the four noise runs and 20 s for the model itself (Icarus, 4098 conversions). A

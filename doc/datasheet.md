@@ -122,6 +122,11 @@ at 2.42 MHz and -1 dBFS, over the ten mismatch samples of each corner. The 64-sa
 transistors at tt is a short check that sits at the quantisation limit and cannot show spurs
 below about -64 dBc.
 
+The model's SNDR misses the specification's 55 dB at every corner. The kit's MIM gives the
+1 by 1 um unit a 2.87 % sigma, and the DAC steps of the worst samples are off by about 2.3 mV
+rms. `doc/failures.md` keeps the figures of larger units, and the row stands in the pending
+list.
+
 <!-- BEGIN converter: written by doc/datasheet.py from a sign-off run; edit the script, not the table -->
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
@@ -163,8 +168,8 @@ The specification names transmission-gate sampling switches. We use a bootstrapp
 instead. A transmission gate at ss_cold and 1.62 V reaches about 2.4 kohm near 0.8 V, where
 neither device has much gate drive, and even with an lvt PMOS and both bodies following the
 input it gave 47 dB of sampler-only SNDR at ss_cold against the 64 dB share of the budget. The
-bootstrapped NMOS holds its gate one supply above the input while tracking and gives the
-sampler-only SNDR in the project rows above (`sampler_sndr`).
+bootstrapped NMOS holds its gate one supply above the input while tracking, and gives 85.9 dB
+of sampler-only SNDR at ss_cold and 81.4 dB at ff_hot in the run named below (`sampler_sndr`).
 
 ## Untrimmed status
 
