@@ -10,7 +10,6 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # Common modes of the model's comparator table: the floor, then the specification's points.
 CMP_CM_V = [0.0, 0.1, 0.3, 0.6]
-NOISE_OFF_MARK = "ngspice has no periodic noise analysis"
 
 
 class SimulationError(RuntimeError):

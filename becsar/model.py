@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from becsar import params, spectrum
+from becsar import spectrum
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ["rtl/sar_logic.sv", "model/becsar_model.sv", "model/bench_clock.sv", "model/model_tb.sv"]
@@ -65,8 +65,3 @@ def sine_figures(binary, parameter_file, folder, seed):
     if codes.min() <= 0 or codes.max() >= 1023:
         raise ModelError(f"the record clips: codes span {codes.min():.0f} to {codes.max():.0f}")
     return spectrum.coherent(codes, signal_bin=SIGNAL_BIN)
-
-
-def write_parameters(path, values, comment):
-    params.write(path, values, comment)
-    return Path(path)

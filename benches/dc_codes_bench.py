@@ -2,7 +2,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from becsar import blocks, linearity, model, runlog  # noqa: E402
+from becsar import blocks, linearity, model, params, runlog  # noqa: E402
 
 LEVELS_V = [-1.05, -0.75, -0.45, -0.15, 0.15, 0.45, 0.75, 1.05]
 NEAR_FULL_SCALE_V = [1.15, -1.15]
@@ -20,8 +20,9 @@ try:
     values = blocks.model_parameters(env)
 except (blocks.SimulationError, ValueError, FileNotFoundError) as error:
     sys.exit(f"dc_codes: {error}")
-parameter_file = model.write_parameters(
-    env["folder"] / "model.params", values,
+parameter_file = env["folder"] / "model.params"
+params.write(
+    parameter_file, values,
     f"written by benches/dc_codes_bench.py from the block simulations at {env['corner']}")
 binary = model.compile_model(env["folder"])
 model_codes = model.dc_codes(binary, parameter_file, levels, env["folder"])

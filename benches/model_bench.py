@@ -2,7 +2,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from becsar import blocks, model  # noqa: E402
+from becsar import blocks, model, params  # noqa: E402
 
 # BLOCK SIMULATIONS
 env = blocks.environment()
@@ -11,8 +11,9 @@ try:
 except blocks.SimulationError as error:
     sys.exit(f"model: {error}")
 
-parameter_file = model.write_parameters(
-    env["folder"] / "model.params", values,
+parameter_file = env["folder"] / "model.params"
+params.write(
+    parameter_file, values,
     f"written by benches/model_bench.py from the block simulations at {env['corner']}, sample {env['seed']}")
 
 # LONG RECORD
