@@ -398,3 +398,23 @@ the floor (0.78 mV at ff_hot) and the quantisation already take most of the 1.35
 allows. A unit large enough to leave margin at ff_hot needs a wider sampling switch as well,
 and the comparator's noise at low common mode must come down. None of this is built in the
 circuits yet.
+
+## Logic flow
+
+- Left to itself, the stock flow buffered the ports with delay cells, which footprint matching
+  never upsized, so the `sample` edge stayed near 1 ns against the 0.3 ns limit in the
+  constraints. `BUFFER_PORTS_ARGS` now names `sky130_fd_sc_hd__buf_8`, and no transition
+  violation is left.
+- The first slow corner was `ss_100C_1v60`, which gave 0.316 ns of setup slack where
+  `ss_n40C_1v60` gave 0.153 ns on the same layout, because cold is slower at low supply in this
+  library. The slow corner is now `ss_n40C_1v60`. These two came from `bash flow/run.sh` runs
+  on the working tree before its first commit, and the last CI run (b04835a) gives +0.57 ns.
+
+## Array bench of the model
+
+- With its `.options` line dropped, the array bench ran at ngspice's default reltol of 1e-3,
+  and the ramp's last crossing fell outside its window (`out of interval`). The bench now sets
+  reltol=1e-4 with 1 ns steps.
+- At that step a ramp's crossing 0.05 V from its end was still missed in 5 of 30 runs of the CI
+  run of 81035c3, which the model bench failed on. The switch resistance is now read from
+  0.1 to 1.1 V, 0.1 V inside both ends of each ramp, and the CI runs since gave every value.
