@@ -113,6 +113,16 @@ meas tran sn_edge find v(xdut.xcore.sn) at=$&t_read
 meas tran sp_edge find v(xdut.xcore.sp) at=$&t_read
 meas tran outp_edge find v(xdut.outp) at=$&t_read
 meas tran outn_edge find v(xdut.outn) at=$&t_read
+
+* The -1 mV decision of cycle 2 is read the same way, so that the pregain comes from both
+* polarities and a built-in output imbalance cancels out of it.
+meas tran clk1b_minus when v(xdut.clk1b)=$&half fall=3
+meas tran clk2b_minus when v(xdut.clk2b)=$&half fall=3
+let t_read_minus = clk2b_minus - 50p
+meas tran inp_minus find v(inp) at=$&clk1b_minus
+meas tran inn_minus find v(inn) at=$&clk1b_minus
+meas tran outp_minus find v(xdut.outp) at=$&t_read_minus
+meas tran outn_minus find v(xdut.outn) at=$&t_read_minus
 alter vpairmid_s dc = $&tail_mid
 alter vpairmid_d dc = $&sn_mid
 alter vpairedge_s dc = $&tail_edge
@@ -134,14 +144,29 @@ let pair_vov = tail_mid - inp_edge - $vth_pair_mid
 let tail_vov = vddnow - tailgate_mid - $vth_tail
 let pair_vsd_margin = tail_edge - max(sn_edge, sp_edge) - $vdsat_pair_edge
 let out_cm_edge = 0.5*(outp_edge + outn_edge)
-* pregain is the output difference before the clk2 edge over the held input difference.
-let pregain = (outp_edge - outn_edge)/(inp_edge - inn_edge)
+* PREGAIN
+* Output difference before the clk2 edge over the held input difference, between the +1 mV and
+* -1 mV decisions. The imbalance is the output difference common to both, and its input-referred
+* value is that over the pregain.
+let vo_plus = outp_edge - outn_edge
+let vo_minus = outp_minus - outn_minus
+let vi_plus = inp_edge - inn_edge
+let vi_minus = inp_minus - inn_minus
+let pregain = (vo_plus - vo_minus)/(vi_plus - vi_minus)
+let pregain_plus = vo_plus/vi_plus
+let pregain_minus = vo_minus/vi_minus
+let imbalance_out_mv = 0.5e3*(vo_plus + vo_minus)
+let imbalance_in_mv = imbalance_out_mv/pregain
 echo "pair_vov_v = $&pair_vov"
 echo "tail_vov_v = $&tail_vov"
 echo "tail_current_ua = $tail_current"
 echo "pair_vsd_margin_v = $&pair_vsd_margin"
 echo "out_cm_edge_v = $&out_cm_edge"
 echo "pregain = $&pregain"
+echo "pregain_plus = $&pregain_plus"
+echo "pregain_minus = $&pregain_minus"
+echo "imbalance_out_mv = $&imbalance_out_mv"
+echo "imbalance_in_mv = $&imbalance_in_mv"
 
 * TAIL BIAS
 * The bias is read 100 ps before the first measured clk edge, its largest excursions in the
