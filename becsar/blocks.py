@@ -155,14 +155,19 @@ def array_parameters(env):
     return values
 
 
-def comparator_parameters(env):
-    """Offset and input-referred noise at each common mode of the table."""
+def comparator_parameters(env, figures=None):
+    """Offset and input-referred noise at each common mode of the table.
+
+    figures, where given, takes the held common mode's largest error over the four searches.
+    """
     deck = compose(ROOT / "benches/offset.sp", env["header"], env["netlist"], {"model_table": 1})
     log = simulate(deck, env["folder"], "offset")
     if "search ran into its range" in log or "unresolved" in log:
         raise SimulationError("offset: a search ran into its range or ended unresolved")
     offsets_mv = {0.0: figure(log, "offset_floor_mv", "offset"), 0.1: figure(log, "offset_lo_mv", "offset"),
                   0.3: figure(log, "offset_mid_mv", "offset"), 0.6: figure(log, "offset_hi_mv", "offset")}
+    if figures is not None:
+        figures["vcm_held_error_mv"] = figure(log, "vcm_held_error_mv", "offset")
 
     noise_mv = {}
     for vcm in CMP_CM_V:
@@ -177,10 +182,10 @@ def comparator_parameters(env):
             "cmp_noise_v": [1e-3 * noise_mv[vcm] for vcm in CMP_CM_V]}
 
 
-def model_parameters(env):
+def model_parameters(env, figures=None):
     values = {"temp_c": [env["temp_c"]], "vdd_v": [env["vdd_v"]], "vref_v": [1.2], "rs_ohm": [50.0]}
     values.update(array_parameters(env))
-    values.update(comparator_parameters(env))
+    values.update(comparator_parameters(env, figures))
     return values
 
 

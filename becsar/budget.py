@@ -16,20 +16,31 @@ SAMPLES = 2 ** 16
 DITHERS = 16
 
 # KIT MIM MISMATCH
-# sky130_fd_pr__cap_mim_m3_1 (libs.ref/sky130_fd_pr/spice in the PDK) draws its capacitance
-# with a sigma of 2.8% times C / sqrt(wc lc mf), wc and lc in um, where the drawn edges move
-# by m3_dw (libs.tech/ngspice/sky130_fd_pr__model__r+c.model.spice). The kit reads the area
-# factor from mf only, and an instance parameter called mult is ignored.
-MIM_SIGMA_UM = 0.028
-MIM_EDGE_UM = -0.025
+# sky130_fd_pr__cap_mim_m3_1 draws its capacitance with a relative sigma of
+# sigma_c / sqrt(wc lc N), wc and lc in um, where the drawn edges move by dw and N is the
+# area factor of the instance. The kit has two libraries, and they differ:
+# - combined (libs.tech/combined/continuous/models_capacitors.spice), which signoff simulates:
+#   sigma_c = sw_mm_cmim = 0.47 %, dw = sw_cap_mim_dw = +0.15 um at the typical cap corner,
+#   and N read from the instance parameter mult;
+# - the older ngspice library (libs.tech/ngspice/sky130_fd_pr__model__r+c.model.spice):
+#   sigma_c = 2.8 %, dw = m3_dw = -0.025 um, and N read from mf.
+# The design is held to the combined library, which is the one signed off. The older one gives
+# a unit sigma seven times larger, which the datasheet states as a sensitivity.
+MIM_MISMATCH = {
+    "combined": {"sigma": 0.0047, "edge_um": 0.15},
+    "older": {"sigma": 0.028, "edge_um": -0.025},
+}
 
 
-def kit_unit_sigma(width_um=1.0, length_um=1.0):
-    """Relative capacitance sigma of one cap_mim_m3_1 unit, from the kit's mismatch model."""
-    width, length = width_um + MIM_EDGE_UM, length_um + MIM_EDGE_UM
+def kit_unit_sigma(width_um=1.0, length_um=1.0, library="combined"):
+    """Relative capacitance sigma of one cap_mim_m3_1 unit, from the named library's model."""
+    if library not in MIM_MISMATCH:
+        raise ValueError(f"no MIM mismatch law for library {library!r}")
+    law = MIM_MISMATCH[library]
+    width, length = width_um + law["edge_um"], length_um + law["edge_um"]
     if not (width > 0 and length > 0):
         raise ValueError(f"a MIM unit of {width_um} by {length_um} um has no area")
-    return MIM_SIGMA_UM / math.sqrt(width * length)
+    return law["sigma"] / math.sqrt(width * length)
 
 
 # INPUT CHECKS
@@ -203,6 +214,22 @@ def step_mismatch(values, amplitude_dbfs=-1.0):
     return _ac_rms(levels[_ideal_codes(inputs, vref)], phase)
 
 
+def scaled_step_errors(values, factor):
+    """The parameters with each side's step errors, as step_mismatch takes them, times factor.
+
+    For the model's SNDR under another mismatch law: the errors of one sample scale with the
+    unit sigma, and the total of each side is kept.
+    """
+    values = _checked(values)
+    weights = np.array(WEIGHTS, dtype=float)
+    scaled = dict(values)
+    for side in ("p", "n"):
+        steps = np.array(values[f"step_{side}_v"])
+        ideal = weights * steps.sum() / weights.sum()
+        scaled[f"step_{side}_v"] = list(ideal + factor * (steps - ideal))
+    return _checked(scaled)
+
+
 def ktc(values):
     """kT/C of both sides, differential."""
     values = _checked(values)
@@ -332,7 +359,7 @@ def main(argv=None):
     parser.add_argument("--sampler-sndr-db", type=_float_argument, required=True)
     parser.add_argument("--droop-lsb", type=_float_argument, required=True)
     parser.add_argument("--unit-sigma", type=_float_argument, default=None,
-                        help="relative sigma of one DAC unit (default: the kit's 1 by 1 um MIM)")
+                        help="relative sigma of one DAC unit (default: the 1 by 1 um MIM in the combined library)")
     parser.add_argument("--amplitude-dbfs", type=_float_argument, default=-1.0)
     arguments = parser.parse_args(argv)
 

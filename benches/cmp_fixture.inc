@@ -23,10 +23,10 @@ rtrack track_source track 200
 * CLOCK AND ENABLE
 vclk clk_source 0 pulse(0 {vdd} {tstart} 100p 100p {tclk/2-100p} {tclk})
 rclk clk_source clk 50
-* With idle at 1, en stays low through the first cycle and rises after its capture edge, as
-* before the first decision of a conversion.
+* With idle at N (1 or 2), en stays low through the first N cycles and rises after the last of
+* their capture edges. The converter idles two cycles before its first decision.
 .param idle=0
-ven en_source 0 pwl(0 {vdd*(1-idle)} {tstart+0.5*tclk} {vdd*(1-idle)} {tstart+0.5*tclk+100p} {vdd})
+ven en_source 0 pwl(0 {vdd*(1-min(idle,1))} {tstart+(max(idle,1)-0.5)*tclk} {vdd*(1-min(idle,1))} {tstart+(max(idle,1)-0.5)*tclk+100p} {vdd})
 ren en_source en 1k
 
 * COMPARATOR

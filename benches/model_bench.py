@@ -6,10 +6,12 @@ from becsar import blocks, model, params  # noqa: E402
 
 # BLOCK SIMULATIONS
 env = blocks.environment()
+figures = {}
 try:
-    values = blocks.model_parameters(env)
+    values = blocks.model_parameters(env, figures)
 except blocks.SimulationError as error:
     sys.exit(f"model: {error}")
+print(f"vcm_held_error_mv = {figures['vcm_held_error_mv']:.3f}")
 
 parameter_file = env["folder"] / "model.params"
 params.write(

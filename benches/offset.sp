@@ -41,7 +41,7 @@ set num_threads=1
 set root = $ROOT
 
 * SEARCH SETUP
-* The 0.6 V searches decide after an idle cycle with en low, as bit 9 does after sampling,
+* The 0.6 V searches decide after two idle cycles with en low, as bit 9 does after sampling,
 * and the others after a decision at vprior.
 op
 let check = v(check_level)
@@ -57,15 +57,15 @@ set range_hit = 0
 if $check = 1
   set search_vcm = ( 0.6 0.6 )
   set search_plant = ( 0 2m )
-  set search_idle = ( 1 1 )
+  set search_idle = ( 2 2 )
 else
   set search_vcm = ( 0.6 0.1 0 )
   set search_plant = ( 0 0 0 )
-  set search_idle = ( 1 0 0 )
+  set search_idle = ( 2 0 0 )
   if $table = 1
     set search_vcm = ( 0.6 0.1 0 0.3 )
     set search_plant = ( 0 0 0 0 )
-    set search_idle = ( 1 0 0 0 )
+    set search_idle = ( 2 0 0 0 )
     set steps = 9
   end
 end
@@ -103,7 +103,6 @@ else
   end
   echo "vcm_held_lo_v = $&vcm_held_lo_v"
   echo "vcm_held_floor_v = $&vcm_held_floor_v"
-  echo "vcm_held_error_mv = $&vcm_held_error_mv"
   echo "offset_hi_mv = $&offset_hi_mv"
   echo "offset_lo_mv = $&offset_lo_mv"
   echo "shift_mv = $&shift_mv"
@@ -112,9 +111,11 @@ else
   if $table = 1
     let offset_mid_mv = 1e3*$found4
     let vcm_held_mid_v = $held4
+    let vcm_held_error_mv = max(vcm_held_error_mv, 1e3*abs($held4 - 0.3))
     echo "offset_mid_mv = $&offset_mid_mv"
     echo "vcm_held_mid_v = $&vcm_held_mid_v"
   end
+  echo "vcm_held_error_mv = $&vcm_held_error_mv"
 end
 .endc
 .end

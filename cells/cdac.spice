@@ -1,8 +1,10 @@
 .subckt cdac top vin sample d8 d7 d6 d5 d4 d3 d2 d1 d0 vref vdd vss
 
 * WEIGHTS
-* Each weight is one MIM device with m and mf both equal to its units. m sets the
-* capacitance and mf scales the kit's mismatch draw with the area of the weight.
+* Each weight is one MIM line with m, mult and mf all equal to its units. m sets the
+* capacitance. The kit's combined library, which signoff simulates, reads mult as the
+* area factor of its mismatch draw, and the older ngspice library reads mf, so under
+* either the weight draws the mismatch of its whole area, as N independent units do.
 * weight 256
 xb8an d8_b d8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, loads d at about 1 fF
 xb8ap d8_b d8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the n width
@@ -10,7 +12,7 @@ xb8bn gate8 d8_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 xb8bp gate8 d8_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the n width
 xo8n bottom8 gate8 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16 $ scaled with the weight, 0.5 LSB in the 8.3 ns window at ss_cold
 xo8p bottom8 gate8 vref vref sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16 $ lvt with 1.2 V of gate drive, scaled with the weight
-xc8 top bottom8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=256 m=256 $ 256 units of 1 by 1 um
+xc8 top bottom8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=256 mult=256 mf=256 $ 256 units of 1 by 1 um
 cb8 bottom8 vss 25.6f $ bottom plate to substrate
 cw_d8 d8 vss 2f $ 20 um of met1 from the logic
 
@@ -21,7 +23,7 @@ xb7bn gate7 d7_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 xb7bp gate7 d7_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the n width
 xo7n bottom7 gate7 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.58 as=0.58 pd=3.16 ps=5.16 $ scaled with the weight, 0.5 LSB in the 8.3 ns window at ss_cold
 xo7p bottom7 gate7 vref vref sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16 $ lvt with 1.2 V of gate drive, scaled with the weight
-xc7 top bottom7 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=128 m=128 $ 128 units of 1 by 1 um
+xc7 top bottom7 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=128 mult=128 mf=128 $ 128 units of 1 by 1 um
 cb7 bottom7 vss 12.8f $ bottom plate to substrate
 cw_d7 d7 vss 2f $ 20 um of met1 from the logic
 
@@ -32,7 +34,7 @@ xb6bn gate6 d6_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=
 xb6bp gate6 d6_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the n width
 xo6n bottom6 gate6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the weight, 0.5 LSB in the 8.3 ns window at ss_cold
 xo6p bottom6 gate6 vref vref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.58 as=0.58 pd=3.16 ps=5.16 $ lvt with 1.2 V of gate drive, scaled with the weight
-xc6 top bottom6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=64 m=64 $ 64 units of 1 by 1 um
+xc6 top bottom6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=64 mult=64 mf=64 $ 64 units of 1 by 1 um
 cb6 bottom6 vss 6.4f $ bottom plate to substrate
 cw_d6 d6 vss 2f $ 20 um of met1 from the logic
 
@@ -43,7 +45,7 @@ xb5bn gate5 d5_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=
 xb5bp gate5 d5_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the n width
 xo5n bottom5 gate5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ scaled with the weight, 0.5 LSB in the 8.3 ns window at ss_cold
 xo5p bottom5 gate5 vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt with 1.2 V of gate drive, scaled with the weight
-xc5 top bottom5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=32 m=32 $ 32 units of 1 by 1 um
+xc5 top bottom5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32 mult=32 mf=32 $ 32 units of 1 by 1 um
 cb5 bottom5 vss 3.2f $ bottom plate to substrate
 cw_d5 d5 vss 2f $ 20 um of met1 from the logic
 
@@ -54,7 +56,7 @@ xb4bn gate4 d4_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=
 xb4bp gate4 d4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the n width
 xo4n bottom4 gate4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ scaled with the weight, 0.5 LSB in the 8.3 ns window at ss_cold
 xo4p bottom4 gate4 vref_group vref sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lvt with 1.2 V of gate drive, scaled with the weight
-xc4 top bottom4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=16 m=16 $ 16 units of 1 by 1 um
+xc4 top bottom4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 mult=16 mf=16 $ 16 units of 1 by 1 um
 cb4 bottom4 vss 1.6f $ bottom plate to substrate
 cw_d4 d4 vss 2f $ 20 um of met1 from the logic
 
@@ -65,7 +67,7 @@ xb3bn gate3 d3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=
 xb3bp gate3 d3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the n width
 xo3n bottom3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ scaled with the weight, 0.5 LSB in the 8.3 ns window at ss_cold
 xo3p bottom3 gate3 vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt with 1.2 V of gate drive, scaled with the weight
-xc3 top bottom3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=8 m=8 $ 8 units of 1 by 1 um
+xc3 top bottom3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 mult=8 mf=8 $ 8 units of 1 by 1 um
 cb3 bottom3 vss 0.8f $ bottom plate to substrate
 cw_d3 d3 vss 2f $ 20 um of met1 from the logic
 
@@ -76,7 +78,7 @@ xb2bn gate2 d2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=
 xb2bp gate2 d2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the n width
 xo2n bottom2 gate2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ scaled with the weight, 0.5 LSB in the 8.3 ns window at ss_cold
 xo2p bottom2 gate2 vref_group vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt with 1.2 V of gate drive, scaled with the weight
-xc2 top bottom2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=4 m=4 $ 4 units of 1 by 1 um
+xc2 top bottom2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 mult=4 mf=4 $ 4 units of 1 by 1 um
 cb2 bottom2 vss 0.4f $ bottom plate to substrate
 cw_d2 d2 vss 2f $ 20 um of met1 from the logic
 
@@ -87,7 +89,7 @@ xb1bn gate1 d1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=
 xb1bp gate1 d1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the n width
 xo1n bottom1 gate1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ scaled with the weight, 0.5 LSB in the 8.3 ns window at ss_cold
 xo1p bottom1 gate1 vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt with 1.2 V of gate drive, scaled with the weight
-xc1 top bottom1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=2 m=2 $ 2 units of 1 by 1 um
+xc1 top bottom1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 mult=2 mf=2 $ 2 units of 1 by 1 um
 cb1 bottom1 vss 0.2f $ bottom plate to substrate
 cw_d1 d1 vss 2f $ 20 um of met1 from the logic
 
@@ -98,7 +100,7 @@ xb0bn gate0 d0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=
 xb0bp gate0 d0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the n width
 xo0n bottom0 gate0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ scaled with the weight, 0.5 LSB in the 8.3 ns window at ss_cold
 xo0p bottom0 gate0 vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt with 1.2 V of gate drive, scaled with the weight
-xc0 top bottom0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1 m=1 $ 1 unit of 1 by 1 um
+xc0 top bottom0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1 mult=1 mf=1 $ 1 unit of 1 by 1 um
 cb0 bottom0 vss 0.1f $ bottom plate to substrate
 cw_d0 d0 vss 2f $ 20 um of met1 from the logic
 
@@ -117,7 +119,7 @@ xk3 bottom3 sample_b vref vref sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad
 cw_sample_b sample_b vss 4f $ 40 um of met1 along the drivers
 
 * DUMMY UNIT
-xcdummy top vref sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mf=1 m=1 $ one unit, so each side totals 512
+xcdummy top vref sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1 mult=1 mf=1 $ one unit, so each side totals 512
 
 * ATTENUATION UNITS
 * Weights 16 and 2 (18 units, 3.5 %) track vin instead of vref, so the sampled input sees

@@ -166,9 +166,33 @@ def test_unit_sigma_at_minus_one_dbfs():
     assert budget.dac_mismatch(0.01) == pytest.approx(expected)
 
 
-def test_kit_unit_sigma():
-    assert budget.kit_unit_sigma() == pytest.approx(0.028 / 0.975)
-    assert budget.kit_unit_sigma(2, 2) == pytest.approx(0.028 / 1.975)
+def test_kit_unit_sigma_of_the_combined_library():
+    # 0.47 % over the 1.15 by 1.15 um unit that the combined library draws
+    assert budget.kit_unit_sigma() == pytest.approx(0.0047 / 1.15)
+    assert budget.kit_unit_sigma() == pytest.approx(0.004087, rel=1e-3)
+    assert budget.kit_unit_sigma(2, 2) == pytest.approx(0.0047 / 2.15)
+
+
+def test_kit_unit_sigma_of_the_older_library():
+    assert budget.kit_unit_sigma(library="older") == pytest.approx(0.028 / 0.975)
+    assert 100 * budget.kit_unit_sigma(library="older") == pytest.approx(2.87, abs=0.005)
+    assert budget.kit_unit_sigma(2, 2, "older") == pytest.approx(0.028 / 1.975)
+
+
+def test_kit_unit_sigma_rejects_an_unknown_library():
+    with pytest.raises(ValueError, match="nokit"):
+        budget.kit_unit_sigma(library="nokit")
+
+
+def test_scaled_step_errors_scale_the_mismatch():
+    values = ideal_values()
+    values["step_p_v"] = [step * (1 + 0.001 * (-1) ** index) for index, step in enumerate(values["step_p_v"])]
+    once = budget.step_mismatch(values)
+    scaled = budget.scaled_step_errors(values, 7.0)
+    assert budget.step_mismatch(scaled) == pytest.approx(7.0 * once, rel=1e-9)
+    assert sum(scaled["step_p_v"]) == pytest.approx(sum(values["step_p_v"]), rel=1e-12)
+    assert scaled["step_n_v"] == pytest.approx(values["step_n_v"], rel=1e-12)
+    assert budget.scaled_step_errors(values, 1.0)["step_p_v"] == pytest.approx(values["step_p_v"], rel=1e-12)
 
 
 def test_ideal_steps_have_no_mismatch():
