@@ -1,14 +1,16 @@
 import csv
 import re
 import sys
+import tempfile
 import tomllib
 from collections import defaultdict
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from becsar import budget, params  # noqa: E402
+from becsar import budget, model, params  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 CONFIGS = ["signoff/becsar.limits.toml", "signoff/becsar.toml"]
@@ -186,6 +188,42 @@ def budget_table(spec_folder, table):
     return lines
 
 
+def sensitivity_table(spec_folder):
+    # The model's SNDR had the array drawn to the older ngspice library's MIM law: each sample's
+    # step errors are scaled by the ratio of the two unit sigmas and the long record is run again.
+    factor = budget.kit_unit_sigma(library="older") / budget.kit_unit_sigma()
+    with tempfile.TemporaryDirectory() as scratch:
+        binary = model.compile_model(scratch)
+        jobs = []
+        for corner in CORNERS:
+            folders = sorted((spec_folder / "model").glob(f"{corner}_sample_*"))
+            if not folders:
+                fail(f"no model sample at {corner}")
+            for folder in folders:
+                # the same noise seed as the sample's own record, from the bench's note in the file
+                source = folder / "model.params"
+                match = re.search(r"sample (\d+)", source.read_text().splitlines()[0])
+                if not match:
+                    fail(f"{source} does not name its sample")
+                run_folder = Path(scratch) / folder.name
+                run_folder.mkdir()
+                path = run_folder / "scaled.params"
+                params.write(path, budget.scaled_step_errors(params.read(source), factor),
+                             f"steps of {folder.name} with their errors times {factor:.2f}")
+                jobs.append((corner, path, run_folder, 1000 + int(match.group(1))))
+
+        # four records at a time, each one vvp process
+        with ThreadPoolExecutor(max_workers=4) as pool:
+            sndr = list(pool.map(lambda job: model.sine_figures(binary, job[1], job[2], seed=job[3]).sndr_db, jobs))
+    results = defaultdict(list)
+    for (corner, _, _, _), value in zip(jobs, sndr):
+        results[corner].append(value)
+    lines = [f"| model SNDR with step errors times {factor:.2f}, dB | tt | ss_cold | ff_hot |", "|---|---|---|---|"]
+    lines.append("| median of the samples | " + " | ".join(number(float(np.median(results[corner]))) for corner in CORNERS) + " |")
+    lines.append("| worst sample | " + " | ".join(number(min(results[corner])) for corner in CORNERS) + " |")
+    return lines
+
+
 def replace(text, name, lines):
     begin, end = BEGIN.format(name=name), END.format(name=name)
     if text.count(begin) != 1 or text.count(end) != 1:
@@ -205,6 +243,7 @@ def main():
         "stretch": row_table(specs, table, verdicts, stretch=True),
         "converter": converter_table(spec_folder),
         "budget": budget_table(spec_folder, table),
+        "sensitivity": sensitivity_table(spec_folder),
         "run": [f"Every figure in the tables above comes from {run}."],
     }
 

@@ -80,11 +80,14 @@ Findings on the plan
    * - DR8
      - A 1 % unit sigma gives 0.27 mV rms of DAC error, not 0.2 mV.
      - moderate
-     - The budget was to use 0.41 % for the 1 by 1 um unit. The kit's model gives 2.87 %,
-       and ``cdac`` passed ``mult``, which the model ignores, so every weight drew one unit's
-       sigma. ``cdac`` now passes ``mf``, and the budget takes the kit's formula.
-     - ``tests/test_budget.py`` (1 % gives 0.265 mV at full scale, the kit's 2.87 %), and
-       the ``sndr`` row on the model with ten mismatch samples at each corner.
+     - The budget takes the unit sigma of the library that is simulated. The kit's combined
+       library, which signoff runs, gives the 1 by 1 um unit 0.41 % and reads the area of
+       its draw from ``mult``; the older ngspice library gives 2.87 % and reads ``mf``. An
+       earlier correction here had it the wrong way round (see M1 below). ``cdac`` now passes
+       ``m=N mult=N mf=N``, so every weight draws the mismatch of its whole area in both.
+     - ``tests/test_budget.py`` (1 % gives 0.265 mV at full scale, 0.41 % and 2.87 % for the
+       two libraries), the project row ``array_area_law``, and the ``sndr`` row on the
+       model with ten mismatch samples at each corner.
    * - DR9
      - Ten common modes a model sample put the run at about 230 CPU minutes.
      - moderate

@@ -122,10 +122,9 @@ at 2.42 MHz and -1 dBFS, over the ten mismatch samples of each corner. The 64-sa
 transistors at tt is a short check that sits at the quantisation limit and cannot show spurs
 below about -64 dBc.
 
-The model's SNDR misses the specification's 55 dB at every corner. The kit's MIM gives the
-1 by 1 um unit a 2.87 % sigma, and the DAC steps of the worst samples are off by about 2.3 mV
-rms. `doc/failures.md` keeps the figures of larger units, and the row stands in the pending
-list.
+The array's weights draw the MIM mismatch of their whole area, as the kit's combined library
+sets it, and the project row `array_area_law` holds every weight's sigma to that law. The
+model's SNDR is then set mostly by quantisation and the comparator's noise at the floor.
 
 <!-- BEGIN converter: written by doc/datasheet.py from a sign-off run; edit the script, not the table -->
 | figure | tt | ss_cold | ff_hot | source |
@@ -142,11 +141,20 @@ list.
 | Schreier figure of merit, dB | 156.4 | 157.9 | 153.5 | mixed and model |
 <!-- END converter -->
 
+The kit has two model libraries, and their MIM mismatch differs. signoff simulates the combined
+library, which gives the 1 by 1 um unit a 0.41 % sigma, and the array is designed to it. The
+older ngspice library gives the same unit 2.87 %. The table below scales each sample's DAC
+step errors by the ratio of the two and runs the model's record again, with everything else
+as measured, as a sensitivity of the SNDR to that law.
+
+<!-- BEGIN sensitivity: written by doc/datasheet.py from a sign-off run; edit the script, not the table -->
+<!-- END sensitivity -->
+
 ## Error budget
 
 The budget adds the contributors of the first mismatch sample at each corner, with the DAC
-mismatch taken from the kit's unit sigma rather than from the sample's own steps. It is
-compared with the model's SNDR of the same sample.
+mismatch taken from the combined library's unit sigma rather than from the sample's own
+steps. It is compared with the model's SNDR of the same sample.
 
 <!-- BEGIN budget: written by doc/datasheet.py from a sign-off run; edit the script, not the table -->
 | contributor, mV rms | tt | ss_cold | ff_hot |

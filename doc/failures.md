@@ -336,16 +336,27 @@ start-up takes 47 / 73 / 26 ns.
 
 ## Array mismatch drawn at one unit's area
 
-The kit's `cap_mim_m3_1` draws its mismatch as 2.8 % of C over the square root of
-`wc lc mf`, and it has no `mult` parameter. `cdac` passed `mult=N` with `m=N`, which ngspice
-took without a word, so every weight drew the sigma of a single unit. A throwaway deck of 200
-instances (ngspice 45, `tt_mm`, run outside signoff) read 2.87 % on a 256-unit weight with
-`mult` and 0.18 % with `mf`. `cdac` now passes `mf=N`. No CI row had run the arrays with
-mismatch before the model, so no earlier figure changes.
+signoff simulates the kit's combined library, whose `cap_mim_m3_1` draws its mismatch as
+0.47 % of C over the square root of `wc lc mult` and has no `mf`. The older ngspice library
+draws 2.8 % over the square root of `wc lc mf` and has no `mult`. Each ignores the other's
+parameter without a word.
 
-The same model gives a 1 by 1 um unit 2.87 %, not the 0.41 % that the plan's budget took. At
--1 dBFS both arrays then add about 0.84 mV rms of DAC error, against 0.68 mV of quantisation,
-which costs about 2 dB of SNDR.
+- First cut: `cdac` passed `m=N mult=N`, which is right for the combined library. A throwaway
+  deck of 200 instances run outside signoff, on the older library, read 2.87 % on a 256-unit
+  weight, and `cdac` was changed to `m=N mf=N`. That was the wrong library. Under signoff it
+  made every weight N copies of one draw: the 256-unit weight read 0.42 %, the sigma of a
+  single unit, 16 times the area law.
+- Fix: every MIM line of `cdac` passes `m=N mult=N mf=N`, so each weight draws the mismatch of
+  its whole area in either library. The bench `array_mismatch` reads 1000 copies of the array's
+  MIM lines, as signoff netlists them, under signoff's header, and the project row
+  `array_area_law` holds each weight's sigma to the library's area law within 0.8 to 1.2
+  (0.950 to 1.035 at tt, two samples, `signoff sim signoff/becsar.toml array_mismatch
+  --corner tt --samples 2`). The planted fault that drops `mult` fails it.
+- The first version of that bench ran 160 copies of the whole cell with its drivers. The
+  combined library gives every transistor instance its own model cards, so each run took
+  9 GB. The bench now copies the MIM lines alone.
+- The budget takes the combined library's unit sigma, 0.41 % for the 1 by 1 um unit. The
+  older library's 2.87 % stays in the datasheet as a sensitivity of the model's SNDR.
 
 ## Real-number model against the transistors
 
@@ -370,7 +381,7 @@ A pedestal measured at five levels and joined by straight lines put a -64 dBc th
 the model's spectrum at tt, which a straight-line fit removed (70 dB SFDR). The bench now
 measures the pedestal at ten levels, which include the sides of the eight DC levels.
 
-## Model SNDR with the kit's array mismatch (open)
+## Model SNDR with the kit's array mismatch
 
 The first sign-off run with the model (working tree of commit 41eb7da, 2026-12-25) put the
 worst of ten mismatch samples at 49.50 dB at tt, 50.31 dB at ss_cold and 49.05 dB at ff_hot,
@@ -398,6 +409,14 @@ the floor (0.78 mV at ff_hot) and the quantisation already take most of the 1.35
 allows. A unit large enough to leave margin at ff_hot needs a wider sampling switch as well,
 and the comparator's noise at low common mode must come down. None of this is built in the
 circuits yet.
+
+That analysis was wrong at its root. The 2.87 % unit sigma is the older ngspice library's,
+while signoff simulates the combined library, and there `cdac`'s `mf=N` left every weight at
+one unit's draw (see "Array mismatch drawn at one unit's area"). With `mult=N` on every MIM line
+and nothing else changed, ten samples at ff_hot read 56.62 to 57.38 dB
+(`signoff sim signoff/becsar.toml model --corner ff_hot --samples 10`, commit 8299a3b), and
+the `sndr` row is met there. The table above stays as the record of the scaled runs. The
+datasheet gives the model's SNDR under the older library's law as a sensitivity.
 
 ## Logic flow
 
