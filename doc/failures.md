@@ -437,3 +437,24 @@ datasheet gives the model's SNDR under the older library's law as a sensitivity.
 - At that step a ramp's crossing 0.05 V from its end was still missed in 5 of 30 runs of the CI
   run of 81035c3, which the model bench failed on. The switch resistance is now read from
   0.1 to 1.1 V, 0.1 V inside both ends of each ramp, and the CI runs since gave every value.
+
+## Comparator on the repaired benches, before the gm levers
+
+Two benches were repaired before any circuit change. `pregain` now takes the difference of
+the +1 mV and -1 mV decisions over the difference of their inputs, and prints the output
+imbalance on its own. The 0.6 V offset searches now idle two cycles with `en` low, as the
+converter does after sampling, where they idled one. The figures below are on the extracted
+comparator of commit 8299a3b (`signoff sim signoff/becsar.toml decision|noise|offset --corner
+C -j 2`, offset with its 30 samples).
+
+| corner | pregain at 0.6 / 0.3 / 0.1 / 0 V | +1 mV alone at 0.6 V | -1 mV alone at 0.6 V | output imbalance | pair margin at 0.6 / 0.1 / 0 V | decision time | noise at 0 V | offset_shift_floor |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.84 / 2.09 / 2.14 / 2.00 | 2.17 | 1.51 | 0.34 to 0.38 mV | +0.455 / +0.002 / -0.080 V | 1.58 ns | 0.41 mV | 1.84 mV, 3 of 30 over |
+| ss_cold | 2.74 / 3.46 / 3.61 / 3.41 | 3.16 | 2.33 | 0.42 to 0.55 mV | +0.474 / +0.004 / -0.078 V | 1.88 ns | 0.34 mV | 1.84 mV, 2 of 30 over |
+| ff_hot | 1.28 / 1.41 / 1.40 / 1.27 | 1.50 | 1.06 | 0.22 to 0.24 mV | +0.394 / -0.053 / -0.131 V | 1.48 ns | 0.74 mV | 2.27 mV, 5 of 30 over |
+
+- The pregain row is met at every corner from both polarities. The polarity read alone before
+  was the larger one, and at ff_hot the other reads 1.03 to 1.19.
+- With two idle cycles, the worst shift at tt and ss_cold moved from 1.80 to 1.84 mV, and ff_hot
+  stayed at 2.27 mV. The floor noise at ff_hot (0.74 mV) and the shift are what the gm levers
+  below must bring to 0.5 mV and 1.5 mV.
