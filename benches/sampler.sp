@@ -97,7 +97,7 @@ save v(topp) v(topn) v(vinp) v(vinn) v(vdd) v(vref) v(sample) i(vron_above) i(vr
 foreach side p n
   save v(xswitch{$side}.gate) v(xswitch{$side}.boost) v(xswitch{$side}.bottom)
   save v(xswitch{$side}.pgate) v(xswitch{$side}.pgate_low) v(xswitch{$side}.ground)
-  save v(xswitch{$side}.hold)
+  save v(xswitch{$side}.hold) v(xswitch{$side}.sample_late)
   save v(xdac{$side}.vref_group)
   foreach weight 0 1 2 3 4 5 6 7 8
     save v(xdac{$side}.bottom{$weight})
@@ -169,15 +169,16 @@ if release_ns > 0
 end
 
 * SWITCH DEVICES
-* Every device with a terminal on a node of the bootstrap, by drain, gate, source and body, and
-* 1 for an NMOS. Both figures below are taken from the second conversion on, which begins with a
+* Every device of the switch in the order of the cell, by drain, gate, source and body, then
+* 1 for an NMOS and 1 for a 5 V device. Both figures below are taken from the second conversion on, which begins with a
 * full-scale step, because the first starts from a forced operating point.
-set devices = ( xmt xmg xmpb xmpk xmd xmin xmbh xmpu xmpc xmps xmn )
-set drains = ( boost gate pgate pgate gate bottom bottom vdd pgate pgate_low top )
-set gates = ( gate pgate gate gate pgate gate ground hold vdd sample gate )
-set sources = ( vdd boost boost bottom bottom vin vss pgate pgate_low bottom vin )
-set bodies = ( boost boost boost vss bottom vss vss vss vss vss bottom )
-set nmos = ( 0 0 0 1 1 1 1 1 1 1 1 )
+set devices = ( xh1p xh1n xl1p xl1n xl2p xl2n xmbh xmt xmg xmin xmpu xmd xmpb xmps xmpc xmpk xmn )
+set drains = ( hold hold sample_late sample_late ground ground bottom boost gate bottom vdd gate pgate pgate_low pgate pgate top )
+set gates = ( sample sample hold hold sample_late sample_late ground gate pgate gate hold pgate gate sample vdd gate gate )
+set sources = ( vdd vss vdd vss vdd vss vss vdd boost vin pgate bottom boost bottom pgate_low bottom vin )
+set bodies = ( vdd vss vdd vss vdd vss vss boost boost vss vss bottom boost vss vss vss bottom )
+set nmos = ( 0 1 0 1 0 1 1 0 0 1 1 1 0 1 1 1 1 )
+set thick = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 )
 let window = time ge 200n
 
 * BODY JUNCTIONS
@@ -192,7 +193,7 @@ foreach side p n
   let node_sample = v(sample)
   let node_vdd = v(vdd)
   let node_vss = 0*v(vdd)
-  foreach node boost gate pgate pgate_low bottom ground hold
+  foreach node boost gate pgate pgate_low bottom ground hold sample_late
     let node_{$node} = v(xswitch{$side}.{$node})
   end
   let index = 1
@@ -232,43 +233,63 @@ let junction_fwd_mv = 1000*forward_max
 echo "junction_fwd_mv = $&junction_fwd_mv"
 
 * DEVICE STRESS
-* Largest gate-source, gate-drain or drain-source voltage of those devices.
+* Largest gate-source, gate-drain or drain-source voltage of each device over both sides. The
+* 1.8 V devices are held to 1.98 V and the 5 V devices to their own gate rating of 5.0 V.
 let stress_max_v = 0
+let stress_5v_max_v = 0
 set stress_at = none
-foreach side p n
-  let node_vin = v(vin{$side})
-  let node_top = v(top{$side})
-  let node_sample = v(sample)
-  let node_vdd = v(vdd)
-  let node_vss = 0*v(vdd)
-  foreach node boost gate pgate pgate_low bottom ground hold
-    let node_{$node} = v(xswitch{$side}.{$node})
-  end
-  let index = 1
-  foreach device $devices
+set stress_5v_at = none
+let index = 1
+foreach device $devices
+  let device_max = 0
+  set device_at = none
+  foreach side p n
+    let node_vin = v(vin{$side})
+    let node_top = v(top{$side})
+    let node_sample = v(sample)
+    let node_vdd = v(vdd)
+    let node_vss = 0*v(vdd)
+    foreach node boost gate pgate pgate_low bottom ground hold sample_late
+      let node_{$node} = v(xswitch{$side}.{$node})
+    end
     let drain = node_{$drains[$&index]}
     let gate = node_{$gates[$&index]}
     let source = node_{$sources[$&index]}
     let peak = vecmax(window*abs(drain - source))
-    if peak > stress_max_v
-      let stress_max_v = peak
-      set stress_at = "$device drain-source on the $side side"
+    if peak > device_max
+      let device_max = peak
+      set device_at = "drain-source on the $side side"
     end
     let peak = vecmax(window*abs(gate - source))
-    if peak > stress_max_v
-      let stress_max_v = peak
-      set stress_at = "$device gate-source on the $side side"
+    if peak > device_max
+      let device_max = peak
+      set device_at = "gate-source on the $side side"
     end
     let peak = vecmax(window*abs(gate - drain))
-    if peak > stress_max_v
-      let stress_max_v = peak
-      set stress_at = "$device gate-drain on the $side side"
+    if peak > device_max
+      let device_max = peak
+      set device_at = "gate-drain on the $side side"
     end
-    let index = index + 1
   end
+  if $thick[$&index] = 1
+    echo "stress of $device (5 V) up to $&device_max V, $device_at"
+    if device_max > stress_5v_max_v
+      let stress_5v_max_v = device_max
+      set stress_5v_at = "$device $device_at"
+    end
+  else
+    echo "stress of $device (1.8 V) up to $&device_max V, $device_at"
+    if device_max > stress_max_v
+      let stress_max_v = device_max
+      set stress_at = "$device $device_at"
+    end
+  end
+  let index = index + 1
 end
 echo "stress_max_v = $&stress_max_v"
 echo "stress set by $stress_at"
+echo "stress_5v_max_v = $&stress_5v_max_v"
+echo "5 V stress set by $stress_5v_at"
 
 * HELD RECORD
 * capture at first + (k + 2) period, as in the parameters above
