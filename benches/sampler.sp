@@ -96,7 +96,7 @@ set num_threads=1
 save v(topp) v(topn) v(vinp) v(vinn) v(vdd) v(vref) v(sample) i(vron_above) i(vron_below)
 foreach side p n
   save v(xswitch{$side}.gate) v(xswitch{$side}.boost) v(xswitch{$side}.bottom)
-  save v(xswitch{$side}.pgate) v(xswitch{$side}.pgate_low) v(xswitch{$side}.ground)
+  save v(xswitch{$side}.pgate) v(xswitch{$side}.ground)
   save v(xswitch{$side}.hold) v(xswitch{$side}.sample_late)
   save v(xdac{$side}.vref_group)
   foreach weight 0 1 2 3 4 5 6 7 8
@@ -172,13 +172,13 @@ end
 * Every device of the switch in the order of the cell, by drain, gate, source and body, then
 * 1 for an NMOS and 1 for a 5 V device. Both figures below are taken from the second conversion on, which begins with a
 * full-scale step, because the first starts from a forced operating point.
-set devices = ( xh1p xh1n xl1p xl1n xl2p xl2n xmbh xmt xmg xmin xmpu xmd xmpb xmps xmpc xmpk xmn )
-set drains = ( hold hold sample_late sample_late ground ground bottom boost gate bottom vdd gate pgate pgate_low pgate pgate top )
-set gates = ( sample sample hold hold sample_late sample_late ground gate pgate gate hold pgate gate sample vdd gate gate )
-set sources = ( vdd vss vdd vss vdd vss vss vdd boost vin pgate bottom boost bottom pgate_low bottom vin )
-set bodies = ( vdd vss vdd vss vdd vss vss boost boost vss vss bottom boost vss vss vss bottom )
-set nmos = ( 0 1 0 1 0 1 1 0 0 1 1 1 0 1 1 1 1 )
-set thick = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 )
+set devices = ( xh1p xh1n xl1p xl1n xl2p xl2n xmbh xmt xmg xmin xmd xmpb xmps xmpk xmn )
+set drains = ( hold hold sample_late sample_late ground ground bottom boost gate bottom gate pgate pgate pgate top )
+set gates = ( sample sample hold hold sample_late sample_late ground gate pgate gate hold gate sample gate gate )
+set sources = ( vdd vss vdd vss vdd vss vss vdd boost vin vss boost bottom bottom vin )
+set bodies = ( vdd vss vdd vss vdd vss vss boost boost vss vss boost vss vss bottom )
+set nmos = ( 0 1 0 1 0 1 1 0 0 1 1 0 1 1 1 )
+set thick = ( 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 )
 let window = time ge 200n
 
 * BODY JUNCTIONS
@@ -193,7 +193,7 @@ foreach side p n
   let node_sample = v(sample)
   let node_vdd = v(vdd)
   let node_vss = 0*v(vdd)
-  foreach node boost gate pgate pgate_low bottom ground hold sample_late
+  foreach node boost gate pgate bottom ground hold sample_late
     let node_{$node} = v(xswitch{$side}.{$node})
   end
   let index = 1
@@ -249,7 +249,7 @@ foreach device $devices
     let node_sample = v(sample)
     let node_vdd = v(vdd)
     let node_vss = 0*v(vdd)
-    foreach node boost gate pgate pgate_low bottom ground hold sample_late
+    foreach node boost gate pgate bottom ground hold sample_late
       let node_{$node} = v(xswitch{$side}.{$node})
     end
     let drain = node_{$drains[$&index]}
