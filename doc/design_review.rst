@@ -160,8 +160,10 @@ sampler runs at the three corners and at extra crossings (ss at 1.98 V and -40 C
        the lvt gate PMOS sees 2.17 to 2.20 V at ss with 1.98 V. The rising edge of
        ``sample`` kicks the PMOS gate node about 80 mV above vdd.
      - serious
-     - None yet. The row ``switch_stress`` stays in the pending list with its figure.
-     - ``stress_max_v`` of ``sampler``, with a project row at every corner.
+     - Every device but xmn is now one of the kit's 5 V devices, held to its 5.0 V gate
+       rating. See L5.
+     - ``stress_max_v`` and ``stress_5v_max_v`` of ``sampler``, with a project row each at
+       every corner.
    * - R2
      - At ngspice's default tolerances the sampler SNDR moved from 69 to 84 dB at tt when
        the tolerances were tightened, and the stress read low.
@@ -263,12 +265,15 @@ waveforms at ff_hot. The table keeps each finding with the fix and the bench tha
        PMOS was still on when the gate discharge started, and the sample edge kicked pgate
        81 mV above vdd at ff_hot.
      - serious
-     - The hold edge lifts pgate through a MIM close to the boosted plate before the gate
-       discharges onto the bottom plate, and no device ties a boosted node to vss. The stress
-       is 1.86 V at tt and ss_cold but still 2.03 V at every 1.98 V corner, because the limit
-       equals the supply. The row stays in the pending list after three attempts.
-     - ``stress_max_v`` of ``sampler``, which names the device and terminal pair, at every
-       corner and at the crossing of ss with 1.98 V and -40 C.
+     - Three attempts on edge timing left 2.03 V at every 1.98 V corner, because the limit
+       equals the supply and any coupling passes it. Every device of the switch but xmn is
+       now one of the kit's 5 V devices, the gate discharges to vss through a 5 V NMOS on
+       ``hold``, and the search covers the phase drivers and the delay chain. The 1.8 V
+       stress (xmn alone) is 1.74 / 1.60 / 1.86 V at tt / ss_cold / ff_hot and 1.94 V at ss
+       with 1.98 V and -40 C, and the 5 V devices see at most 3.19 V. The sampler SNDR fell
+       to 72.5 dB at ff_hot.
+     - ``stress_max_v`` and ``stress_5v_max_v`` of ``sampler``, which name the device and
+       terminal pair, at every corner and at the crossing of ss with 1.98 V and -40 C.
    * - L6
      - A full-scale step at the track edge lifts the bottom plates at vref by 0.36 to 0.40 V,
        beyond the project's 300 mV row, which looked only at the switch.

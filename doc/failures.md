@@ -47,9 +47,10 @@ of 64 dB at ss_cold and at tt.
 - The attenuation group of 32 units had been set for the transmission gate's Cp and gave
   2.47 to 2.50 Vpp of full scale with the bootstrapped switch. Weights 16 and 2 now give
   2.42 to 2.45 Vpp.
-- Open: `stress_max_v` is 2.06 V at ss_cold and ff_hot and 2.02 V at tt against 1.98 V. At
-  the sampling edge the gate PMOS sees the boost plate while the gate discharges, and the
-  rising edge of `sample` kicks its gate node about 80 mV above vdd.
+- `stress_max_v` was then 2.06 V at ss_cold and ff_hot and 2.02 V at tt against 1.98 V. At
+  the sampling edge the gate PMOS saw the boost plate while the gate discharged, and the
+  rising edge of `sample` kicked its gate node about 80 mV above vdd. The stress entry below
+  follows it to the fix.
 
 ## Kit diodes in transient
 
@@ -175,7 +176,7 @@ counted for both devices of a pair. Figures of the comparator before the changes
 The latch PMOS pair dominates at tt and ff_hot, and the regeneration tails at ss_cold. The pair
 cancels between the two common modes, as it should.
 
-## Bootstrapped switch stress (open)
+## Bootstrapped switch stress
 
 The first bootstrap put 2.06 V across the discharge cascode at ss_cold, because the gate PMOS
 was still on when the gate discharge started, and the rising `sample` edge kicked pgate 81 mV
@@ -207,13 +208,97 @@ Attempts 1 and 2 ran on a copy of the bench netlist at the corner models, attemp
   array. A second lvt PMOS to vref on weights 256 to 8 now holds them while tracking, which
   keeps every driver junction within 236 mV (`junction_fwd_mv` now searches the array).
 
-State: the row is met at tt and ss_cold and missed at every 1.98 V corner. In hold the boosted
+State after attempt 3: the row was met at tt and ss_cold and missed at every 1.98 V corner. In hold the boosted
 plate and pgate sit at vdd while the gate and bottom plate sit at 0 V, so the limit equals the
 supply and any coupling passes it. The next step is margin on those pairs, for example driving
 the bottom-plate ground and xmps from vdd less a threshold. The hold pedestal grew, so the last
 decision's common mode is now 2 to 15 mV, and the comparator's floor rows moved from 15 mV to
 0 V. The sampling edge is slower (turn-off 164 to 244 ps, was 76 to 121 ps), and the sampler
 SNDR stays at or above 80 dB.
+
+### 5 V devices
+
+The kit's thick-oxide devices (`sky130_fd_pr__nfet_g5v0d10v5` and `pfet_g5v0d10v5`) are rated
+for 5 V across the gate oxide and 10.5 V from drain to source (XSCHEM device symbols for the
+SkyWater SKY130 PDK, in the kit, section "Device list"). In the combined library they are the
+`nhv_model` and `phv_model` bins, from L = 0.5 um and W = 0.42 um. `sampler` now holds the 1.8 V devices to
+1.98 V (`stress_max_v`) and the 5 V devices to the 5.0 V gate rating (`stress_5v_max_v`, row
+`switch_stress_5v`), which is the lower of the two ratings.
+
+The baseline was taken first. The search had left out the phase drivers and the delay chain,
+and with every device of the cell in it the figure at ff_hot is 2.185 V, not 2.025 V. The hold
+edge couples 0.2 V above vdd into `sample_late` through the gates of the long devices, and pgate
+keeps rising after `hold` has settled, which lifts `hold` 0.1 V above vdd through xck. At a
+1.98 V supply the limit equals the supply, so a device with one terminal on a rail and the
+other on a node that passes the rail by even 1 mV misses it. Figures of `sampler` at ff_hot
+(`signoff sim signoff/becsar.toml sampler --corner ff_hot -j 2`, schematic):
+
+| attempt | change | 1.8 V stress | 5 V stress | SNDR | junction | turn-off |
+|---|---|---|---|---|---|---|
+| baseline | every device in the search | 2.185 V (xl1n) | | 81.4 dB | 275.9 mV | 173 ps |
+| 4 | 5 V devices on the boosted nodes (xmt, xmg, xmpb, xmpk, xmd, xmin, xmbh, xmps), cascode xmpc dropped | 2.184 V (xl1n) | 2.83 V | 68.0 dB | 336.7 mV | 465 ps |
+| 4b | as 4 with 16 um xmd and 8 um xmpb | 2.180 V (xl1n) | 2.79 V | 68.3 dB | 297.9 mV | 440 ps |
+| 5 | every device but xmn 5 V, 30/15 um hold driver, xmpu dropped | 1.955 V (xmn) | 2.81 V | 69.0 dB | 301.6 mV | 466 ps |
+| 5b | as 5 with a 15/8 um hold driver | 1.943 V (xmn) | 2.80 V | 68.7 dB | 298.7 mV | 520 ps |
+| 6 | as 5b with the gate discharged to vss, 15/4 um hold driver, 8 um xmin, 3 um xmg | 1.863 V (xmn) | 3.09 V | 72.5 dB | 275.6 mV | 227 ps |
+
+- Attempt 4 left the drivers and the chain overstressed. Its weaker xmpb did not drag pgate
+  down with the plates when the bottom plate was grounded, and pgate passed the boosted plate
+  by 0.34 V, which forward-biases xmpb's drain.
+- In attempt 5 the 45 um of driver pulled `hold` 0.37 V below vss at ss_cold through its
+  gate-drain charge on the falling `sample` edge (368 mV of forward bias). A 15/8 um driver gave
+  294 mV there and met every row at the three corners, but at ss with 1.98 V and -40 C xmn saw
+  2.004 V. pgate's lift coupled through xmd's 16 um gate and raised the switch gate 0.11 V above
+  the boosted plate, while the gate charge lifted the bottom plate 41 mV above vin.
+- Attempt 6 is kept. The gate now discharges to vss through xmd, gated by `hold`, as in the
+  classic bootstrapped switch. xmd sees up to vin plus the capacitor voltage (3.2 V), which the
+  5 V device takes. No gate charge reaches the bottom plate, so the body no longer rises above
+  the held top plate. A 4 um xh1n brings the largest forward bias at ss_cold to 234 mV, and a
+  3 um xmg closes the switch slowly enough at ss with 1.98 V and -40 C, where 6 um lifted the
+  array's bottom plates 306 mV above vref and gave xmn 1.977 V.
+
+Figures of attempt 6 (`signoff sim signoff/becsar.toml sampler --corner tt,ss_cold -j 2`, the
+same at ff_hot, and `signoff sim benches/extra.toml sampler` at the crossings, schematic):
+
+| corner | 1.8 V stress | 5 V stress | SNDR | Cp/Ctot | droop | junction | largest Ron | turn-off |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.737 V | 3.00 V | 75.3 dB | 4.12 % | 0.0004 LSB | 216.2 mV | 28.0 ohm | 288 ps |
+| ss_cold | 1.598 V | 2.88 V | 80.6 dB | 3.23 % | 0.0000 LSB | 234.0 mV | 29.0 ohm | 452 ps |
+| ff_hot | 1.863 V | 3.09 V | 72.5 dB | 5.36 % | 0.114 LSB | 275.6 mV | 35.4 ohm | 227 ps |
+| ss_cold_high_supply | 1.935 V | 3.19 V | 76.1 dB | 3.24 % | 0.0001 LSB | 244.8 mV | 22.6 ohm | 258 ps |
+
+The other three crossings ran on attempt 6 before the boosted n-well's estimate grew from 80 to
+120 um2: ss_cold_cap_low 1.571 V and 77.5 dB, ff_hot_cap_high 1.902 V and 79.0 dB,
+ff_hot_low_supply 1.535 V and 81.2 dB, with junctions of 204 to 273 mV.
+
+Only xmn is still a 1.8 V device, and it sets `stress_max_v` at every corner. Its gate-source
+voltage is the capacitor voltage less the share taken by the gate node, so its margin at ss
+with 1.98 V and -40 C is 45 mV.
+
+The price is linearity. The sampler SNDR fell from 95.7 / 85.9 / 81.4 dB to 75.3 / 80.6 /
+72.5 dB, set by the third harmonic (-72.6 dBc at ff_hot). With only the hold driver put back to the
+former 6/3 um 1.8 V inverter, the same circuit gives 98.3 dB at tt, so the thick-oxide driver
+of `hold` sets it. The sampling instant moves by 20 ps over the input range with the three-stage
+5 V driver below and by 13 ps with the thin one, with similar curvature, and tracking 1 ns before the
+edge is the same in both, so the cause lies in the hold edge itself and is not found yet. A
+three-stage 5 V driver (4/2, 12/6 and 36/8 um) did not help (72.8 dB at tt). At -1 dBFS
+72.5 dB is about 0.18 mV rms, small beside the 0.68 mV of quantisation.
+
+No `.noise` deck contains the switch, so the kit's negative thermal noise of a fully-on
+`nfet_g5v0d10v5` reaches no figure.
+
+### Layout of the 5 V devices
+
+The switch is not drawn. Its layout will need the following, from the kit's Magic technology
+file for sky130A (DRC section):
+
+- HVI (thick oxide) over every 5 V device, 0.7 um from any LV n-well or other HVI (hvi.5), and
+  the 5 V devices' own gate length of at least 0.5 um.
+- The boosted n-well as an HV n-well that holds only the HV diffusion of xmt, xmg and xmpb
+  (diff/tap.21), 2.0 um from every other n-well, the deep n-well ring of xmn included (nwell.8).
+- HVNTM over the HV n+ diffusion, 0.7 um wide and spaced (hvntm.1 and hvntm.2).
+- xmn stays a 1.8 V device in its isolated p-well, and no 5 V device shares that p-well now.
+- The 5 V NMOS sit in the substrate with their own taps, outside the deep n-well.
 
 ## Comparator levers on the repaired benches
 
