@@ -1,7 +1,7 @@
 .subckt sample_switch vin top sample vdd vss
 
 * PHASE DRIVERS
-xh1p hold sample vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=15 l=0.5 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ lifts pgate through xck
+xh1p hold sample vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=22 l=0.5 nf=4 ad=3.19 as=4.785 pd=23.16 ps=34.74 $ a fast lift sets the sampler SNDR, but 30 um pulls hold 0.29 V below vss at ss_cold
 xh1n hold sample vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small, its gate-drain charge pulls hold below vss at the hold edge
 
 * BOTTOM PLATE GROUND
