@@ -269,9 +269,9 @@ waveforms at ff_hot. The table keeps each finding with the fix and the bench tha
        equals the supply and any coupling passes it. Every device of the switch but xmn is
        now one of the kit's 5 V devices, the gate discharges to vss through a 5 V NMOS on
        ``hold``, and the search covers the phase drivers and the delay chain. The 1.8 V
-       stress (xmn alone) is 1.74 / 1.60 / 1.86 V at tt / ss_cold / ff_hot and 1.94 V at ss
-       with 1.98 V and -40 C, and the 5 V devices see at most 3.19 V. The sampler SNDR fell
-       to 72.5 dB at ff_hot.
+       stress (xmn alone) is 1.74 / 1.60 / 1.87 V at tt / ss_cold / ff_hot and 1.94 V at ss
+       with 1.98 V and -40 C, and the 5 V devices see at most 3.21 V. The sampler SNDR fell
+       to 76.0 dB at ff_hot.
      - ``stress_max_v`` and ``stress_5v_max_v`` of ``sampler``, which name the device and
        terminal pair, at every corner and at the crossing of ss with 1.98 V and -40 C.
    * - L6

@@ -17,14 +17,13 @@ benches/extra.toml). Every figure below comes from that run of 2026-12-25, with 
 
 | crossing | SNDR | largest Ron | Cp/Ctot | full scale | droop | junction bias | stress | 5 V stress |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_cap_low | 77.5 dB | 30 ohm | 5.64 % | 2.416 Vpp | 0.0001 LSB | 235 mV | 1.571 V | 2.85 V |
-| ff_hot_cap_high | 79.0 dB | 35 ohm | 3.07 % | 2.449 Vpp | 0.066 LSB | 273 mV | 1.902 V | 3.14 V |
-| ff_hot_low_supply | 81.2 dB | 43 ohm | 5.34 % | 2.414 Vpp | 0.092 LSB | 204 mV | 1.535 V | 2.80 V |
-| ss_cold_high_supply | 76.1 dB | 23 ohm | 3.24 % | 2.449 Vpp | 0.0001 LSB | 245 mV | 1.935 V | 3.19 V |
+| ss_cold_cap_low | 79.5 dB | 30 ohm | 5.64 % | 2.416 Vpp | 0.0001 LSB | 266 mV | 1.572 V | 2.88 V |
+| ff_hot_cap_high | 84.4 dB | 35 ohm | 3.06 % | 2.449 Vpp | 0.064 LSB | 273 mV | 1.910 V | 3.16 V |
+| ff_hot_low_supply | 83.2 dB | 44 ohm | 5.34 % | 2.413 Vpp | 0.089 LSB | 227 mV | 1.542 V | 2.82 V |
+| ss_cold_high_supply | 77.0 dB | 23 ohm | 3.24 % | 2.449 Vpp | 0.0000 LSB | 244 mV | 1.941 V | 3.21 V |
 
 The sampler rows were run again (`signoff sim benches/extra.toml sampler`) after the switch
-moved to the kit's 5 V devices. The first three ran before the estimate of the boosted n-well
-grew from 80 to 120 um2. Every sampler row holds at the crossings, `switch_stress` and
+moved to the kit's 5 V devices. Every sampler row holds at the crossings, `switch_stress` and
 `switch_stress_5v` included.
 
 ## Capacitor array (`cdac_step`)

@@ -241,6 +241,7 @@ other on a node that passes the rail by even 1 mV misses it. Figures of `sampler
 | 5 | every device but xmn 5 V, 30/15 um hold driver, xmpu dropped | 1.955 V (xmn) | 2.81 V | 69.0 dB | 301.6 mV | 466 ps |
 | 5b | as 5 with a 15/8 um hold driver | 1.943 V (xmn) | 2.80 V | 68.7 dB | 298.7 mV | 520 ps |
 | 6 | as 5b with the gate discharged to vss, 15/4 um hold driver, 8 um xmin, 3 um xmg | 1.863 V (xmn) | 3.09 V | 72.5 dB | 275.6 mV | 227 ps |
+| 7 | as 6 with a 22 um xh1p | 1.872 V (xmn) | 3.12 V | 76.0 dB | 275.5 mV | 195 ps |
 
 - Attempt 4 left the drivers and the chain overstressed. Its weaker xmpb did not drag pgate
   down with the plates when the bottom plate was grounded, and pgate passed the boosted plate
@@ -250,39 +251,45 @@ other on a node that passes the rail by even 1 mV misses it. Figures of `sampler
   294 mV there and met every row at the three corners, but at ss with 1.98 V and -40 C xmn saw
   2.004 V. pgate's lift coupled through xmd's 16 um gate and raised the switch gate 0.11 V above
   the boosted plate, while the gate charge lifted the bottom plate 41 mV above vin.
-- Attempt 6 is kept. The gate now discharges to vss through xmd, gated by `hold`, as in the
+- Attempt 6 met every row. The gate now discharges to vss through xmd, gated by `hold`, as in the
   classic bootstrapped switch. xmd sees up to vin plus the capacitor voltage (3.2 V), which the
   5 V device takes. No gate charge reaches the bottom plate, so the body no longer rises above
   the held top plate. A 4 um xh1n brings the largest forward bias at ss_cold to 234 mV, and a
   3 um xmg closes the switch slowly enough at ss with 1.98 V and -40 C, where 6 um lifted the
   array's bottom plates 306 mV above vref and gave xmn 1.977 V.
+- Attempt 7 is kept. A wider xh1p lifts pgate sooner and wins back part of the linearity that
+  attempt 6 lost (below). At tt 30 um gives 87.1 dB, but at ss_cold its gate-drain charge pulls
+  `hold` 0.29 V below vss on the falling `sample` edge (292.7 mV of forward bias), so 22 um is
+  kept with 265 mV there.
 
-Figures of attempt 6 (`signoff sim signoff/becsar.toml sampler --corner tt,ss_cold -j 2`, the
-same at ff_hot, and `signoff sim benches/extra.toml sampler` at the crossings, schematic):
+Figures of attempt 7 (`signoff sim signoff/becsar.toml sampler --corner tt,ss_cold -j 2`, the
+same at ff_hot, and `signoff sim benches/extra.toml sampler` at the four crossings, schematic):
 
 | corner | 1.8 V stress | 5 V stress | SNDR | Cp/Ctot | droop | junction | largest Ron | turn-off |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.737 V | 3.00 V | 75.3 dB | 4.12 % | 0.0004 LSB | 216.2 mV | 28.0 ohm | 288 ps |
-| ss_cold | 1.598 V | 2.88 V | 80.6 dB | 3.23 % | 0.0000 LSB | 234.0 mV | 29.0 ohm | 452 ps |
-| ff_hot | 1.863 V | 3.09 V | 72.5 dB | 5.36 % | 0.114 LSB | 275.6 mV | 35.4 ohm | 227 ps |
-| ss_cold_high_supply | 1.935 V | 3.19 V | 76.1 dB | 3.24 % | 0.0001 LSB | 244.8 mV | 22.6 ohm | 258 ps |
-
-The other three crossings ran on attempt 6 before the boosted n-well's estimate grew from 80 to
-120 um2: ss_cold_cap_low 1.571 V and 77.5 dB, ff_hot_cap_high 1.902 V and 79.0 dB,
-ff_hot_low_supply 1.535 V and 81.2 dB, with junctions of 204 to 273 mV.
+| tt | 1.743 V | 3.02 V | 81.3 dB | 4.12 % | 0.0005 LSB | 241.1 mV | 28.0 ohm | 242 ps |
+| ss_cold | 1.602 V | 2.91 V | 82.0 dB | 3.23 % | 0.0000 LSB | 265.0 mV | 29.0 ohm | 367 ps |
+| ff_hot | 1.872 V | 3.12 V | 76.0 dB | 5.35 % | 0.109 LSB | 275.5 mV | 35.3 ohm | 195 ps |
+| ss_cold_high_supply | 1.941 V | 3.21 V | 77.0 dB | 3.24 % | 0.0000 LSB | 244.0 mV | 22.6 ohm | 218 ps |
+| ss_cold_cap_low | 1.572 V | 2.88 V | 79.5 dB | 5.64 % | 0.0001 LSB | 266.2 mV | 30.1 ohm | 362 ps |
+| ff_hot_cap_high | 1.910 V | 3.16 V | 84.4 dB | 3.06 % | 0.064 LSB | 273.0 mV | 34.7 ohm | 199 ps |
+| ff_hot_low_supply | 1.542 V | 2.82 V | 83.2 dB | 5.34 % | 0.089 LSB | 227.3 mV | 43.5 ohm | 259 ps |
 
 Only xmn is still a 1.8 V device, and it sets `stress_max_v` at every corner. Its gate-source
 voltage is the capacitor voltage less the share taken by the gate node, so its margin at ss
-with 1.98 V and -40 C is 45 mV.
+with 1.98 V and -40 C is 39 mV.
 
-The price is linearity. The sampler SNDR fell from 95.7 / 85.9 / 81.4 dB to 75.3 / 80.6 /
-72.5 dB, set by the third harmonic (-72.6 dBc at ff_hot). With only the hold driver put back to the
-former 6/3 um 1.8 V inverter, the same circuit gives 98.3 dB at tt, so the thick-oxide driver
-of `hold` sets it. The sampling instant moves by 20 ps over the input range with the three-stage
-5 V driver below and by 13 ps with the thin one, with similar curvature, and tracking 1 ns before the
-edge is the same in both, so the cause lies in the hold edge itself and is not found yet. A
-three-stage 5 V driver (4/2, 12/6 and 36/8 um) did not help (72.8 dB at tt). At -1 dBFS
-72.5 dB is about 0.18 mV rms, small beside the 0.68 mV of quantisation.
+The price is linearity. The sampler SNDR fell from 95.7 / 85.9 / 81.4 dB to 81.3 / 82.0 /
+76.0 dB at tt / ss_cold / ff_hot, set by the third harmonic (-76.1 dBc at ff_hot). With the
+15 um driver of attempt 6 it was 75.3 / 80.6 / 72.5 dB, and with only the hold driver put back
+to the former 6/3 um 1.8 V inverter the same circuit gives 98.3 dB at tt, so the speed of the
+5 V driver of `hold` sets it. A three-stage 5 V driver (4/2, 12/6 and 36/8 um) did not help
+(72.8 dB at tt), nor did xmd on its own two-stage 5 V driver behind `hold`, which came later
+than the lift (73.3 dB at tt and 308.9 mV of forward bias at ss_cold). The sampling instant
+moves by 20 ps over the input range with the three-stage driver and by 13 ps with the thin one,
+with similar curvature, and the tracking error 1 ns before the edge is the same in both, so the
+mechanism at the hold edge is not found yet. At -1 dBFS 76.0 dB is about 0.12 mV rms, small beside the
+0.68 mV of quantisation.
 
 No `.noise` deck contains the switch, so the kit's negative thermal noise of a fully-on
 `nfet_g5v0d10v5` reaches no figure.
