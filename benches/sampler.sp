@@ -170,8 +170,9 @@ end
 
 * SWITCH DEVICES
 * Every device of the switch in the order of the cell, by drain, gate, source and body, then
-* 1 for an NMOS and 1 for a 5 V device. Both figures below are taken from the second conversion on, which begins with a
-* full-scale step, because the first starts from a forced operating point.
+* 1 for an NMOS and 1 for a 5 V device. The figures below are taken from the second conversion
+* on, which begins with a full-scale step, because the first starts from a forced operating
+* point.
 set devices = ( xh1p xh1n xl1p xl1n xl2p xl2n xmbh xmt xmg xmin xmd xmpb xmps xmpk xmn )
 set drains = ( hold hold sample_late sample_late ground ground bottom boost gate bottom gate pgate pgate pgate top )
 set gates = ( sample sample hold hold sample_late sample_late ground gate pgate gate hold gate sample gate gate )
