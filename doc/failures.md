@@ -291,6 +291,12 @@ with similar curvature, and the tracking error 1 ns before the edge is the same 
 mechanism at the hold edge is not found yet. At -1 dBFS 76.0 dB is about 0.12 mV rms, small beside the
 0.68 mV of quantisation.
 
+The whole converter on attempt 7 (`signoff sim signoff/becsar.toml dc_codes`, comparator
+extracted) deviates from the endpoint fit by at most 1.0 / 0.43 / 0.57 LSB at tt / ss_cold /
+ff_hot, agrees with the model within 1 LSB and clips no code. At tt the switch of commit 8299a3b
+gives 0.43 LSB, and the new one raises the codes at -1.05 and -0.75 V by one, as its gain error
+grows from -1.45 to -1.56 %. Power at tt rose from 0.174 to 0.178 mW.
+
 No `.noise` deck contains the switch, so the kit's negative thermal noise of a fully-on
 `nfet_g5v0d10v5` reaches no figure.
 
