@@ -25,7 +25,7 @@ xmbh bottom ground vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 a
 * capacitor voltage less the charge shared with the gate node. The n-well of the PMOS sits on
 * the boosted plate, the highest node of the cell.
 xcb boost bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1 m=1 $ 1.8 pF, about ten times the gate node
-xmt boost gate vdd boost sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ recharges the capacitor within 10 ns
+xmt boost gate vdd boost sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ recharges the capacitor in hold
 xmg gate pgate boost boost sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 6 um closes the switch fast enough to lift the array's bottom plates 306 mV above vref
 xmin bottom gate vin vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ ties the body to vin while tracking
 xcc bottom vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 mf=1 m=1 $ 133 fF, slows the release of the body
@@ -48,13 +48,14 @@ xmpk pgate gate bottom vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1
 * The p-well of xmn is the bottom plate, so the body follows vin while tracking and sits at
 * vss in hold. xmin charges the well slower than the top plate settles after a full-scale
 * step, so no junction of xmn forward-biases.
-xmn top gate vin bottom sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=8.7 as=8.7 pd=33.48 ps=43.48 $ 27 ohm at ss_cold, wider adds top-plate parasitic and gate load
+xmn top gate vin bottom sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=8.7 as=8.7 pd=33.48 ps=43.48 $ 29 ohm at ss_cold, wider adds top-plate parasitic and gate load
 
 * WELL AND PLATE PARASITICS
 * The isolated p-well is about 16 by 16 um around xmn, its deep n-well 22 by 22 um, and the 5 V
-* n-well on the boosted plate 10 by 12 um around xmt, xmg and xmpb. These junctions are zero-bias capacitors from the
-* kit's diode parameters, not the kit's diodes. Those carry a 0.9 nohm series resistance, and
-* ngspice then gives them a transient capacitance 20 to 70 times their small-signal value.
+* n-well on the boosted plate 10 by 12 um around xmt, xmg and xmpb. These junctions are
+* zero-bias capacitors from the kit's diode parameters, not the kit's diodes. Those carry a
+* 0.9 nohm series resistance, and ngspice then gives them a transient capacitance 20 to 70
+* times their small-signal value.
 cpwell bottom vdd {256e-12*sw_pw_dnw_cj + 64*3.743e-16*sw_func_pw_dnw_cj} $ p-well to deep n-well
 cdnwell vdd vss {484e-12*sw_dnw_sub_cj + 88*8.1664e-16*sw_func_dnw_sub_cj} $ deep n-well to substrate
 cbwell boost vss {120e-12*sw_nw_pw_cj + 44*5.822e-16*sw_func_nw_pw_cj} $ n-well on the boosted plate to substrate
