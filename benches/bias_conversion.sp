@@ -172,6 +172,10 @@ while m < 10
   end
   let m = m + 1
 end
+if minimum(bias_edge) <= 0
+  echo "tail bias readings missing"
+  quit 1
+end
 let bias_from_idle_mv = 1e3*(bias_edge - bias_edge[0])
 let bias_spread_mv = 1e3*(maximum(bias_edge) - minimum(bias_edge))
 

@@ -41,6 +41,7 @@ row_device clk2_pfet_lvt_w3p4_l0p5 $pfet_lvt [list w 3.4 l 0.5 nf 1 viasrc 0 dif
 row_device clk2_pfet_lvt_w6_l0p5 $pfet_lvt [list w 3 l 0.5 nf 2 {*}$up]
 row_device clk2_nfet_lvt_w16 $nfet_lvt [list w 4 l 0.15 nf 4 {*}$up]
 row_device clk2_nfet_w1 $nfet [list w 1 l 0.15 nf 1 {*}$down]
+row_device clk2_nfet_w1_up $nfet [list w 1 l 0.15 nf 1 {*}$up]
 row_device clk2_nfet_w1_chain $nfet [list w 1 l 0.15 nf 1 viasrc 0 diffcov 40 {*}$down]
 set bare {topc 0 botc 0}
 row_device clk2_pfet_w1_stage $pfet [list w 1 l 0.15 nf 1 viasrc 0 diffcov 40 {*}$bare]
@@ -63,6 +64,8 @@ load clk2_cap_22
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 22 l 22}]
 load clk2_cap_3p55
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 3.55 l 3.55}]
+load clk2_cap_4p15
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 4.15 l 4.15}]
 
 load clk2_delay
 
@@ -92,7 +95,8 @@ proc via3 {x y} {
 # The upper row holds the PMOS and xtaildown, with their diffusions starting at y = channel.
 # The lower row holds the NMOS, with their diffusions ending at y = 0. A device's x is the left
 # edge of its diffusion. From the left: the bias core, the clock gate and clk1 inverter, the
-# tail gate driver, the mirrors, the delay chain, which no track passes, and the start-up sense.
+# tail gate driver, the mirrors, the delay chain, which no track passes, the start-up sense, and
+# the return inverter, whose NMOS sits in the upper row past the end of the well.
 set channel 2.65
 set track(1) 0.8
 set track(2) 1.3
@@ -295,6 +299,9 @@ place xsensep clk2_pfet_lvt_w1p5_l0p5 upper 46.6
 place xstartkill clk2_nfet_lvt_w1 lower 48.3
 place xsensen clk2_nfet_w0p42_l12 lower 50.0
 
+place xreturnp clk2_pfet_w1 upper 49.4
+place xreturnn clk2_nfet_w1_up upper 51.0
+
 # BIAS LINES
 # bias and y run on metal2 under the NMOS row, clear of the channel, from the bias core to
 # the mirrors, and bias goes on to the start-up sense. bias lies nearer the row, so its drops
@@ -425,11 +432,29 @@ vwire m2 11.5 $track(1) $y
 via1 11.5 $track(1)
 track 1 11.5 [col xstartp 0]
 
+# RETURN INVERTER
+# clk2b reaches both gates on track 3 from the chain's output step. The drains meet in metal2
+# above the devices, and the NMOS source drops in metal2 past the sense NMOS to the lower rail.
+set x [expr {([col xreturnp 0] + [col xreturnp 1]) / 2}]
+strap xreturnn $x
+gate xreturnp $x 3
+via1 [expr {[col xdelay4p 2] + 0.3}] $track(3)
+track 3 [expr {[col xdelay4p 2] + 0.3}] $x
+set y [expr {$channel + 0.75}]
+bridge xreturnp $y 1
+bridge xreturnn $y 0
+hwire m2 $y [col xreturnp 1] [col xreturnn 0]
+set x [col xreturnn 1]
+set y [expr {$channel + 0.2}]
+via1 $x $y
+vwire m2 $x $y $vss_rail
+via1 $x $vss_rail
+
 # SUPPLIES
 # Sources run straight to the rails. The rails lie on their tap strips.
 foreach {inst columns} {
     xstartp 1 xgatepe 1 xgatepc 0 xclk1p {0 2} xtailup 1 xreleasep 0 xbiasp2 0 xbiasp1 {0 2}
-    xdelay1c 0 xdelay2p 0 xdelay3p 0 xdelay4p {0 2} xsensep 1
+    xdelay1c 0 xdelay2p 0 xdelay3p 0 xdelay4p {0 2} xsensep 1 xreturnp 0
 } {
     foreach k $columns {reach $inst $k $vdd_rail}
 }
@@ -451,7 +476,7 @@ foreach {tap diffusion y x1 x2} [list nsc nsd $vdd_rail 11.8 48.0 psc psd $vss_r
 # WELLS
 # xtaildown sits in a hole of the PMOS well over deep n-well, so its p-well is its own. The
 # tap of that well is bias and joins the sources of xtailpass and xtaildown above them.
-rect nwell 11.6 [expr {$channel - 0.5}] 48.2 9.4
+rect nwell 11.6 [expr {$channel - 0.5}] 50.4 9.4
 rect nwell 28.0 0.57 33.75 [expr {$channel - 0.5}]
 rect dnwell 28.4 0.97 33.35 8.73
 box values 29.43um 2.0um 32.32um 7.7um
@@ -499,6 +524,20 @@ via2 29.2 13.3
 hwire m2 13.3 [col xgatepc 1] 29.2
 vwire m2 [col xgatepc 1] 13.3 4.3
 via1 [col xgatepc 1] 4.3
+
+# The return capacitor sits above the sense devices, clear of the chain. Its top plate drops
+# through an island below it onto the bias line that feeds the xsensep gate, and its bottom
+# plate is stretched past its right edge and drops to the return inverter's drains.
+box values 47.0um 13.7um 47.0um 13.7um
+getcell clk2_cap_4p15 child 0 0
+rect m4 45.9 9.7 46.5 13.7
+rect m3 45.9 9.25 46.5 10.1
+via3 46.2 9.9
+via2 46.2 9.45
+vwire m2 46.2 [strap xsensep 46.2] 9.45
+rect m3 49.9 11.5 50.6 12.2
+via2 50.3 11.85
+vwire m2 50.3 11.85 [expr {$channel + 0.75}]
 
 # PORTS
 foreach {port layer x y} [list \

@@ -91,7 +91,7 @@ extraction at the three corners (`signoff run signoff/NAME.toml`, same CI run).
 |---|---|---|---|---|---|---|
 | `sr_latch` | 67 um2 | set or reset to q | 0.19 ns | 0.32 ns | 0.13 ns | 0.5 ns |
 | `cmp_core` | 442 um2 | clk1b edge to outputs split by vdd/2 | 1.21 ns | 1.42 ns | 1.19 ns | 1.5 ns |
-| `clk2_delay` | 1456 um2 | integration window | 0.89 ns | 1.12 ns | 0.80 ns | 0.6 to 1.25 ns |
+| `clk2_delay` | 1493 um2 | integration window | 0.89 ns | 1.12 ns | 0.80 ns | 0.6 to 1.25 ns |
 
 Pictures of the layouts are in `doc/`.
 
@@ -104,6 +104,7 @@ row.
 |---|---|---|
 | the input pair of `cmp_core` drawn with one finger short | `tests/faults/cmp_core_pair_fingers.patch` | LVS of `signoff/cmp_core.toml` |
 | the clk2 chain's first stage drawn as a plain inverter | `tests/faults/clk2_short_chain.patch` | `pregain` |
+| the return capacitor of the tail bias left out of `clk2_delay` | `tests/faults/clk2_no_return.patch` | `bias_spread` |
 | the drivers of weights 32 and 16 of `cdac` on each other's bit | `tests/faults/cdac_swapped_bits.patch` | `dc_codes` |
 | the last comparison never stored by `sar_logic` | `tests/faults/sar_logic_skip_lsb.patch` | `logic_bench` |
 

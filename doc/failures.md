@@ -418,3 +418,38 @@ circuits yet.
 - At that step a ramp's crossing 0.05 V from its end was still missed in 5 of 30 runs of the CI
   run of 81035c3, which the model bench failed on. The switch resistance is now read from
   0.1 to 1.1 V, 0.1 V inside both ends of each ramp, and the CI runs since gave every value.
+
+## Tail bias through a conversion
+
+`bias_conversion` runs one conversion on the drawn comparator: two idle cycles with en low,
+then ten decisions at 60 MHz at the residues and common modes of a 0.35 V input (0.6 V down to
+38 mV). Each level is trimmed so that the held common mode is the conversion's to within
+0.02 mV, and the deck prints what was held at each clk1 edge. Bias 100 ps before each clk1
+edge, against its level for bit 9:
+
+| version | bit 8 and bits 6 to 0 at tt | spread tt / ss_cold / ff_hot |
+|---|---|---|
+| 27 fF null to clk1b alone | +14.1 and +15.9 mV | 15.95 / 12.99 / 18.70 mV |
+| with the 37 fF return to clk2, kept | within 0.32 mV | 0.32 / 1.31 / 0.19 mV |
+
+With the return, bias ends up slightly below its level for bit 9 at ss_cold (high capacitors)
+and slightly above it at tt and ff_hot.
+
+Bias sat at its operating point through the idle cycles, so only bit 9 saw it. Trials on the
+drawn netlist with ideal parts, before any was drawn, told the causes apart:
+
+- A matched copy of the tail gate and xdelay1c, switched from vdd onto bias in the idle cycles,
+  lifted bias for bit 9 by only 1 to 1.5 mV. The tail gate's own charge is a small part.
+- With xbiasnull moved from clk1b to vdd, the spread fell to 4.3 / 3.1 / 5.1 mV, and every fF of
+  null to clk1b added about 0.45 mV. Most of the offset came from the null itself: it kicks bias
+  down at the clk1 edge with the tail gate on it and up at the reset edge with bias alone.
+- A 10 fF null to clk1 in its place gave 0.41 / 0.30 / 0.07 mV, but bias then stood 60 mV high
+  at mid-integration and the window grew from 0.875 to 1.077 ns at tt. Rejected.
+- A capacitor to clk2, an inverter of clk2b, rises after the window while the tail gate is still
+  on bias and falls once it has let go, so it leaves the clk1 edge as it is. Ideal capacitors of
+  34 and 38 fF gave 1.49 / 1.78 / 0.23 and 0.07 / 0.60 / 2.15 mV, and a 4.15 um MIM (37 fF)
+  brackets the corners best. Mid-integration bias stays 4 to 5 mV above the quiet level, as
+  before, and now the same for every decision.
+
+Drawn, `decision` at tt reads a 1.54 ns decision, a 0.874 ns window, pregain 1.81 to 2.10 and a
+start-up of 46.6 ns, with every row of the bench met.
