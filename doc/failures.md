@@ -453,3 +453,39 @@ drawn netlist with ideal parts, before any was drawn, told the causes apart:
 
 Drawn, `decision` at tt reads a 1.54 ns decision, a 0.874 ns window, pregain 1.81 to 2.10 and a
 start-up of 46.6 ns, with every row of the bench met.
+
+## Constant-gm tail reference (open)
+
+The pair's overdrive at ff_hot is 0.18 to 0.21 V drawn, against 0.09 to 0.13 V at ss_cold. A
+beta-multiplier reference of the pair's own device was tried in place of the Vgs/R reference:
+xbiasp1 (lvt PMOS 6/0.5) as the diode, a 24/0.5 copy with a res_high_po in its source, an lvt
+NMOS 8/0.5 mirror, and the start-up moved onto the mirror's gate. None of it was drawn.
+
+| attempt | change | figures |
+|---|---|---|
+| 1 | K = 4 with 19 um of res_high_po (6.2 kohm), sized for the present tail current at tt | see below |
+| 2 | the same circuit at 2 to 6 kohm (ideal resistor), operating point only | pair current ff_hot / ss_cold 2.6 to 4.4, against 1.13 for the Vgs/R reference |
+
+- Attempt 1 ran `decision` with `clk2_delay` from its schematic and the core and latch drawn
+  (`signoff sim signoff/becsar.toml decision --corner C` on a copy whose `clk2_delay` has no
+  `layout` key). The present reference ran the same way for comparison, because the schematic
+  window is 0.2 ns shorter than the drawn one.
+
+  | corner | decision time | pregain | pair margin at 0 V | start-up |
+  |---|---|---|---|---|
+  | tt | 1.36 ns | 0.80 to 1.03 | -0.022 V | 143 ns, 361 mV off |
+  | ss_cold | 1.96 ns (1.57 before) | from 1.34 (1.39 to 2.02 before) | +0.013 V (-0.026 V before) | copy never started, 693 mV off |
+  | ff_hot | 1.15 ns (1.28 before) | 0.38 to 0.47 (0.52 to 0.64 before) | -0.079 V (-0.063 V before) | met |
+
+- The tail current at tt was 47 to 54 uA, as before. A reference that holds gm must raise the
+  current where mobility falls, so it moves the wrong way for this pair: at fixed gm the
+  overdrive grows as 1/mu. The operating point of attempt 2 at 6 kohm gives a pair current of
+  25.7 / 10.3 / 45.6 uA and an overdrive of 0.136 / 0.038 / 0.251 V at tt / ss_cold / ff_hot,
+  against 23.4 / 21.3 / 24.1 uA and 0.127 / 0.088 / 0.171 V for the Vgs/R reference. No
+  resistor value helps, because the ratio between the corners does not depend on it, and a
+  retuned window moves every corner together. The pair's gm itself was not held either
+  (263 / 163 / 313 uS), since the pair is near weak inversion at ss_cold.
+- Stopped after these attempts, and the Vgs/R reference is kept. The lever that would act in the
+  right direction is a bias whose current falls with mobility, one that holds the pair's
+  overdrive rather than its gm. It was not tried. Noise and offset were not run on attempt 1,
+  because it already missed the pregain and decision-time targets.
