@@ -481,9 +481,9 @@ NMOS 8/0.5 mirror, and the start-up moved onto the mirror's gate. None of it was
   current where mobility falls, so it moves the wrong way for this pair: at fixed gm the
   overdrive grows as 1/mu. The operating point of attempt 2 at 6 kohm gives a pair current of
   25.7 / 10.3 / 45.6 uA and an overdrive of 0.136 / 0.038 / 0.251 V at tt / ss_cold / ff_hot,
-  against 23.4 / 21.3 / 24.1 uA and 0.127 / 0.088 / 0.171 V for the Vgs/R reference. No
-  resistor value helps, because the ratio between the corners does not depend on it, and a
-  retuned window moves every corner together. The pair's gm itself was not held either
+  against 23.4 / 21.3 / 24.1 uA and 0.127 / 0.088 / 0.171 V for the Vgs/R reference. Every
+  resistor value leaves ff_hot with 2.6 to 4.4 times the current of ss_cold, and a retuned
+  window moves every corner together. The pair's gm itself was not held either
   (263 / 163 / 313 uS), since the pair is near weak inversion at ss_cold.
 - Stopped after these attempts, and the Vgs/R reference is kept. The lever that would act in the
   right direction is a bias whose current falls with mobility, one that holds the pair's
