@@ -473,7 +473,7 @@ NMOS 8/0.5 mirror, and the start-up moved onto the mirror's gate. None of it was
 
   | corner | decision time | pregain | pair margin at 0 V | start-up |
   |---|---|---|---|---|
-  | tt | 1.36 ns | 0.80 to 1.03 | -0.022 V | 143 ns, 361 mV off |
+  | tt | 1.36 ns (the same before) | 0.80 to 1.03 (the same before) | -0.022 V (the same before) | 143 ns, 361 mV off |
   | ss_cold | 1.96 ns (1.57 before) | from 1.34 (1.39 to 2.02 before) | +0.013 V (-0.026 V before) | copy never started, 693 mV off |
   | ff_hot | 1.15 ns (1.28 before) | 0.38 to 0.47 (0.52 to 0.64 before) | -0.079 V (-0.063 V before) | met |
 
