@@ -10,9 +10,10 @@
 
 * INPUTS
 * Two idle cycles with en low, then ten decisions. Decision m sees the residue and common mode
-* that monotonic switching leaves after m steps of 0.6 V 2^-m (1 + Cp/Ctot) on the lower-deciding
-* side, for a 0.35 V differential input. Each level arrives 0.3 ns after the capture edge of the
-* decision before it. The levels and their trims are set in the control block.
+* that monotonic switching leaves for a 0.35 V differential input after steps j = 0 to m - 1 of
+* 0.6 V 2^-j / (1 + Cp/Ctot), each taken on the side that decided higher. Each level arrives
+* 0.3 ns after the capture edge of the decision before it. The levels and their trims are set
+* in the control block.
 .param p0={vcm} p1={vcm} p2={vcm} p3={vcm} p4={vcm} p5={vcm} p6={vcm} p7={vcm} p8={vcm} p9={vcm}
 .param n0={vcm} n1={vcm} n2={vcm} n3={vcm} n4={vcm} n5={vcm} n6={vcm} n7={vcm} n8={vcm} n9={vcm}
 .param t1={tstart+(idle+0.5)*tclk+0.3n}
@@ -75,8 +76,8 @@ alterparam idle = $idle
 
 * HELD LEVELS
 * The track switch's charge lowers each held node by an amount that depends on its level, so
-* each side of each level is trimmed over two runs until the level held at its clk1 edge is
-* the conversion's.
+* each side of each level is trimmed over two runs, and the third holds the conversion's levels
+* at its clk1 edges.
 let drive_p = target_p
 let drive_n = target_n
 let held_p = vector(10)
@@ -124,7 +125,7 @@ while pass < 3
   let pass = pass + 1
 end
 
-* DECISIONS
+* CLK1 EDGES AND HELD LEVELS
 let ok = 1
 if edge[0] < 2n
   let ok = 0
@@ -146,8 +147,8 @@ let target_vcm = 0.5*(target_p + target_n)
 let vcm_error_mv = 1e3*abs(held_vcm - target_vcm)
 let vcm_held_error_mv = maximum(vcm_error_mv)
 
-* TAIL BIAS
-* The bias is read 100 ps before each clk edge that starts a decision.
+* TAIL BIAS AND DECISIONS
+* The bias is read 100 ps before each clk edge that starts a decision, and q at its capture edge.
 let bias_edge = vector(10)
 let wrong = 0
 let m = 0
