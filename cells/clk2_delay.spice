@@ -22,7 +22,7 @@ xbiascap bias vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, recovers in about
 * second decision on. xbiasreturn takes it out again while the tail gate still sits on bias, after
 * the window, so every decision starts from the idle level.
 xbiasnull bias clk1b sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 27 fF against the tail gate and the xtaildown gate
-xbiasreturn bias clk2 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15 $ 37 fF, more than the null, because the reset edge adds its own coupling
+xbiasreturn bias clk2 sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15 $ 37 fF brackets the drawn spread of the three corners about zero
 xreturnp clk2 clk2b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rises with clk2b's fall, after the window
 xreturnn clk2 clk2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ falls after the tail gate lets go of bias
 
