@@ -91,7 +91,7 @@ extraction at the three corners (`signoff run signoff/NAME.toml`, same CI run).
 |---|---|---|---|---|---|---|
 | `sr_latch` | 67 um2 | set or reset to q | 0.19 ns | 0.32 ns | 0.13 ns | 0.5 ns |
 | `cmp_core` | 442 um2 | clk1b edge to outputs split by vdd/2 | 1.21 ns | 1.42 ns | 1.19 ns | 1.5 ns |
-| `clk2_delay` | 1493 um2 | integration window | 0.89 ns | 1.12 ns | 0.80 ns | 0.6 to 1.25 ns |
+| `clk2_delay` | 1493 um2 | integration window | 0.85 ns | 1.07 ns | 0.76 ns | 0.6 to 1.25 ns |
 
 Pictures of the layouts are in `doc/`.
 

@@ -451,8 +451,26 @@ drawn netlist with ideal parts, before any was drawn, told the causes apart:
   brackets the corners best. Mid-integration bias stays 4 to 5 mV above the quiet level, as
   before, and now the same for every decision.
 
-Drawn, `decision` at tt reads a 1.54 ns decision, a 0.874 ns window, pregain 1.81 to 2.10 and a
-start-up of 46.6 ns, with every row of the bench met.
+Drawn, every row of `decision` is met at the three corners. Decision time is 1.54 / 1.83 /
+1.44 ns, pregain 1.81 to 2.10 / 2.76 to 3.62 / 1.23 to 1.37, the pair margin at 0 V -0.086 /
+-0.085 / -0.134 V, and the start-up 46.6 / 74.2 / 26.4 ns at tt / ss_cold / ff_hot. The
+block's own window (`signoff run signoff/clk2_delay.toml`) fell from 0.89 / 1.12 / 0.80 to
+0.85 / 1.07 / 0.76 ns, because bias no longer sits high in the running state and the chain's
+tail copy carries a little more. Its start-up at ff_hot rose from 34.8 to 43.4 ns (1 mV band).
+`noise` is unchanged (0.41 / 0.34 / 0.75 mV at the floor).
+
+With bias the same at every decision, the 0.6 V search of `offset` and the searches after a
+decision see one tail current. Over 30 samples (`signoff sim signoff/becsar.toml offset
+--samples 30 -j 2`):
+
+| corner | shift, before / after | shift to the floor, before / after |
+|---|---|---|
+| ff_hot | 1.29 / 0.94 mV | 2.27 / 1.64 mV (5 and 2 samples above 1.5 mV) |
+| tt | not rerun / 1.02 mV | 1.84 / 1.60 mV (1 sample above 1.5 mV) |
+
+The ff_hot figures before come from a run on commit 8299a3b with the same command. The tt
+figure before is that of the main line's baseline, and ss_cold was not run. The shift to the
+floor is still open.
 
 ## Constant-gm tail reference (open)
 
