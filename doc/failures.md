@@ -435,13 +435,14 @@ edge, against its level for bit 9:
 With the return, bias ends up slightly below its level for bit 9 at ss_cold (high capacitors)
 and slightly above it at tt and ff_hot.
 
-Bias sat at its operating point through the idle cycles, so only bit 9 saw it. Trials on the
-drawn netlist with ideal parts, before any was drawn, told the causes apart:
+Bias sat at its operating point through the idle cycles, so only bit 9 saw it. Trials with
+ideal parts, run by ngspice on copies of the bench's extracted decks with one untrimmed pass
+(held levels up to 25 mV low), told the causes apart before anything was drawn:
 
 - A matched copy of the tail gate and xdelay1c, switched from vdd onto bias in the idle cycles,
   lifted bias for bit 9 by only 1 to 1.5 mV. The tail gate's own charge is a small part.
 - With xbiasnull moved from clk1b to vdd, the spread fell to 4.3 / 3.1 / 5.1 mV, and every fF of
-  null to clk1b added about 0.45 mV. Most of the offset came from the null itself: it kicks bias
+  null to clk1b added 0.25 to 0.55 mV. Most of the offset came from the null itself: it kicks bias
   down at the clk1 edge with the tail gate on it and up at the reset edge with bias alone.
 - A 10 fF null to clk1 in its place gave 0.41 / 0.30 / 0.07 mV, but bias then stood 60 mV high
   at mid-integration and the window grew from 0.875 to 1.077 ns at tt. Rejected.
@@ -469,7 +470,7 @@ decision see one tail current. Over 30 samples (`signoff sim signoff/becsar.toml
 | tt | not rerun / 1.02 mV | 1.84 / 1.60 mV (1 sample above 1.5 mV) |
 
 The ff_hot figures before come from a run on commit 8299a3b with the same command. The tt
-figure before is that of the main line's baseline, and ss_cold was not run. The shift to the
+figure before is the one given for the repaired bench, not rerun here. The shift to the
 floor is still open.
 
 ## Constant-gm tail reference (open)
