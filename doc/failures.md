@@ -468,9 +468,11 @@ decision see one tail current. Over 30 samples (`signoff sim signoff/becsar.toml
 |---|---|---|
 | ff_hot | 1.29 / 0.94 mV | 2.27 / 1.64 mV (5 and 2 samples above 1.5 mV) |
 | tt | not rerun / 1.02 mV | 1.84 / 1.60 mV (1 sample above 1.5 mV) |
+| ss_cold | not rerun / 1.29 mV | not rerun / 1.84 mV (3 samples above 1.5 mV) |
 
 The ff_hot figures before come from a run on commit 8299a3b with the same command. The tt
-figure before is the one given for the repaired bench, not rerun here. The shift to the
+figure before is the one given for the repaired bench, not rerun here, and ss_cold has no figure
+before on the repaired bench (1.80 mV on the bench that idled one cycle). The shift to the
 floor is still open.
 
 ## Constant-gm tail reference (open)
