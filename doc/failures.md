@@ -556,3 +556,95 @@ C -j 2`, offset with its 30 samples).
 - With two idle cycles, the worst shift at tt and ss_cold moved from 1.80 to 1.84 mV, and ff_hot
   stayed at 2.27 mV. The floor noise at ff_hot (0.74 mV) and the shift are what the gm levers
   below must bring to 0.5 mV and 1.5 mV.
+
+## Tail bias through a conversion
+
+`bias_conversion` runs one conversion on the drawn comparator: two idle cycles with en low,
+then ten decisions at 60 MHz at the residues and common modes of a 0.35 V input (0.6 V down to
+38 mV). Each level is trimmed so that the held common mode is the conversion's to within
+0.02 mV, and the deck prints what was held at each clk1 edge. Bias 100 ps before each clk1
+edge, against its level for bit 9:
+
+| version | bit 8 and bits 6 to 0 at tt | spread tt / ss_cold / ff_hot |
+|---|---|---|
+| 27 fF null to clk1b alone | +14.1 and +15.9 mV | 15.95 / 12.99 / 18.70 mV |
+| with the 37 fF return to clk2, kept | within 0.32 mV | 0.32 / 1.31 / 0.19 mV |
+
+With the return, bias ends up slightly below its level for bit 9 at ss_cold (high capacitors)
+and slightly above it at tt and ff_hot.
+
+Bias sat at its operating point through the idle cycles, so only bit 9 saw it. Trials with
+ideal parts, run by ngspice on copies of the bench's extracted decks with one untrimmed pass
+(held levels up to 25 mV low), told the causes apart before anything was drawn:
+
+- A matched copy of the tail gate and xdelay1c, switched from vdd onto bias in the idle cycles,
+  lifted bias for bit 9 by only 1 to 1.5 mV. The tail gate's own charge is a small part.
+- With xbiasnull moved from clk1b to vdd, the spread fell to 4.3 / 3.1 / 5.1 mV, and every fF of
+  null to clk1b added 0.25 to 0.55 mV. Most of the offset came from the null itself: it kicks bias
+  down at the clk1 edge with the tail gate on it and up at the reset edge with bias alone.
+- A 10 fF null to clk1 in its place gave 0.41 / 0.30 / 0.07 mV, but bias then stood 60 mV high
+  at mid-integration and the window grew from 0.875 to 1.077 ns at tt. Rejected.
+- A capacitor to clk2, an inverter of clk2b, rises after the window while the tail gate is still
+  on bias and falls once it has let go, so it leaves the clk1 edge as it is. Ideal capacitors of
+  34 and 38 fF gave 1.49 / 1.78 / 0.23 and 0.07 / 0.60 / 2.15 mV, and a 4.15 um MIM (37 fF)
+  brackets the corners best. Mid-integration bias stays 4 to 5 mV above the quiet level, as
+  before, and now the same for every decision.
+
+Drawn, every row of `decision` is met at the three corners. Decision time is 1.54 / 1.83 /
+1.44 ns, pregain 1.81 to 2.10 / 2.76 to 3.62 / 1.23 to 1.37, the pair margin at 0 V -0.086 /
+-0.085 / -0.134 V, and the start-up 46.6 / 74.2 / 26.4 ns at tt / ss_cold / ff_hot. The
+block's own window (`signoff run signoff/clk2_delay.toml`) fell from 0.89 / 1.12 / 0.80 to
+0.85 / 1.07 / 0.76 ns, because bias no longer sits high in the running state and the chain's
+tail copy carries a little more. Its start-up at ff_hot rose from 34.8 to 43.4 ns (1 mV band).
+`noise` is unchanged (0.41 / 0.34 / 0.75 mV at the floor).
+
+With bias the same at every decision, the 0.6 V search of `offset` and the searches after a
+decision see one tail current. Over 30 samples (`signoff sim signoff/becsar.toml offset
+--samples 30 -j 2`):
+
+| corner | shift, before / after | shift to the floor, before / after |
+|---|---|---|
+| ff_hot | 1.29 / 0.94 mV | 2.27 / 1.64 mV (5 and 2 samples above 1.5 mV) |
+| tt | not rerun / 1.02 mV | 1.84 / 1.60 mV (1 sample above 1.5 mV) |
+| ss_cold | not rerun / 1.29 mV | not rerun / 1.84 mV (3 samples above 1.5 mV) |
+
+The ff_hot figures before come from a run on commit 8299a3b with the same command. The tt
+figure before is the one given for the repaired bench, not rerun here, and ss_cold has no figure
+before on the repaired bench (1.80 mV on the bench that idled one cycle). The shift to the
+floor is still open.
+
+## Constant-gm tail reference (open)
+
+The pair's overdrive at ff_hot is 0.18 to 0.21 V drawn, against 0.09 to 0.13 V at ss_cold. A
+beta-multiplier reference of the pair's own device was tried in place of the Vgs/R reference:
+xbiasp1 (lvt PMOS 6/0.5) as the diode, a 24/0.5 copy with a res_high_po in its source, an lvt
+NMOS 8/0.5 mirror, and the start-up moved onto the mirror's gate. None of it was drawn.
+
+| attempt | change | figures |
+|---|---|---|
+| 1 | K = 4 with 19 um of res_high_po (6.2 kohm), sized for the present tail current at tt | see below |
+| 2 | the same circuit at 2 to 6 kohm (ideal resistor), operating point only | pair current ff_hot / ss_cold 2.6 to 4.4, against 1.13 for the Vgs/R reference |
+
+- Attempt 1 ran `decision` with `clk2_delay` from its schematic and the core and latch drawn
+  (`signoff sim signoff/becsar.toml decision --corner C` on a copy whose `clk2_delay` has no
+  `layout` key). The present reference ran the same way for comparison, because the schematic
+  window is 0.2 ns shorter than the drawn one.
+
+  | corner | decision time | pregain | pair margin at 0 V | start-up |
+  |---|---|---|---|---|
+  | tt | 1.36 ns (the same before) | 0.80 to 1.03 (the same before) | -0.022 V (the same before) | 143 ns, 361 mV off |
+  | ss_cold | 1.96 ns (1.57 before) | from 1.34 (1.39 to 2.02 before) | +0.013 V (-0.026 V before) | copy never started, 693 mV off |
+  | ff_hot | 1.15 ns (1.28 before) | 0.38 to 0.47 (0.52 to 0.64 before) | -0.079 V (-0.063 V before) | met |
+
+- The tail current at tt was 47 to 54 uA, as before. A reference that holds gm must raise the
+  current where mobility falls, so it moves the wrong way for this pair: at fixed gm the
+  overdrive grows as 1/mu. The operating point of attempt 2 at 6 kohm gives a pair current of
+  25.7 / 10.3 / 45.6 uA and an overdrive of 0.136 / 0.038 / 0.251 V at tt / ss_cold / ff_hot,
+  against 23.4 / 21.3 / 24.1 uA and 0.127 / 0.088 / 0.171 V for the Vgs/R reference. Every
+  resistor value leaves ff_hot with 2.6 to 4.4 times the current of ss_cold, and a retuned
+  window moves every corner together. The pair's gm itself was not held either
+  (263 / 163 / 313 uS), since the pair is near weak inversion at ss_cold.
+- Stopped after these attempts, and the Vgs/R reference is kept. The lever that would act in the
+  right direction is a bias whose current falls with mobility, one that holds the pair's
+  overdrive rather than its gm. It was not tried. Noise and offset were not run on attempt 1,
+  because it already missed the pregain and decision-time targets.
