@@ -282,8 +282,10 @@ generators. Failures met while drawing them:
 - A device with one gate contact is off centre, so devices placed at -w/2 came out shifted.
   Each device is placed by its measured gate edge.
 - Dummy fingers in the input pair's diffusion had sp or sn on a terminal, and LVS kept them,
-  because it drops only a dummy whose terminals are all on one net. The dummies now sit in
-  their own diffusion with every terminal on vdd.
+  because it drops only a dummy whose terminals are all on one net. The dummies then sat in
+  their own diffusion with every terminal on vdd, which left the pair's end fingers at a
+  diffusion end. Each half of the pair now ends on a tail source, which it shares with a dummy
+  gated off by vdd, and the schematic carries the three dummies, so LVS matches them.
 - The right half of the pair was placed 0.7 um off, which shorted inn to vdd. LVS caught it.
 - With sp beside the tail track and sn not, sn carried 0.8 fF more coupling to the tail. The
   two tracks now cross at the axis (0.06 fF apart). 0.2 fF from outn to clk2b moves the offset
