@@ -39,7 +39,7 @@ rlow low_source low 200
 xswitch vin top sample vdd 0 sample_switch
 xdac top vin sample d8 d7 d6 d5 d4 low low low low vref vdd 0 cdac
 * comparator input
-ccomparator top 0 40f $ as in the sampler bench
+ccomparator top 0 20f
 
 * CAPACITANCE CHECK
 * A second array in hold, its top plate driven by an ac source, its bottom plates at vref.

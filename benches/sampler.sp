@@ -67,11 +67,9 @@ xswitchp vinp topp sample vdd 0 sample_switch
 xswitchn vinn topn sample vdd 0 sample_switch
 xdacp topp vinp sample dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 vref vdd 0 cdac
 xdacn topn vinn sample dn dn dn dn dn dn dn dn dn vref vdd 0 cdac
-* COMPARATOR INPUT
-* The extracted comparator in reset loads each input with 26 to 33 fF from 0 to 1.2 V, and
-* 40 fF keeps the same margin over it that 20 fF kept over the narrower pair.
-ccomparatorp topp 0 40f
-ccomparatorn topn 0 40f
+* comparator input pair
+ccomparatorp topp 0 20f
+ccomparatorn topn 0 20f
 .ic v(xswitchp.boost)={1.2+vdd} v(xswitchp.gate)={1.2+vdd} v(xswitchp.pgate)=1.2
 .ic v(xswitchn.boost)={vdd} v(xswitchn.gate)={vdd} v(xswitchn.pgate)=0
 

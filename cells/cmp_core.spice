@@ -9,8 +9,8 @@ xtail tail tailgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 
 * The pair is drawn at l=0.5, where the lvt threshold is clearly higher than at 0.35, and the
 * latch PMOS stay at 0.35. That keeps the pair saturated longer at low common mode, where a pair in
 * triode passes the latch PMOS threshold mismatch straight into its current split.
-xinp sn inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=8 ad=3.48 as=3.48 pd=26.32 ps=26.32 $ lvt for headroom at vcm 0.6 V, l for threshold above the latch PMOS, w for a low overdrive at the tail's current
-xinn sp inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=8 ad=3.48 as=3.48 pd=26.32 ps=26.32 $ matches xinp
+xinp sn inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ lvt for headroom at vcm 0.6 V, l for threshold above the latch PMOS, gate area near 6 um2 for the top-plate parasitic
+xinn sp inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ matches xinp
 
 * The dummies share the pair's diffusion, so each end finger sees a gate beyond its source.
 xdummyl tail vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.435 as=0.87 pd=3.29 ps=6.58 $ one finger of the pair, off

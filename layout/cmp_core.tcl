@@ -97,25 +97,26 @@ place cmp_core_tail 0 9.0
 place cmp_core_bleed 0 12.9
 
 # INPUT PAIR
-# One diffusion of 19 gates at 0.79 um: a dummy at each end and one on the axis, and eight
-# fingers a side in pairs that share a drain (inp inp inn inn inn inn inp inp). Both ends of each
-# half are tail sources, so every end finger shares its outer source with a dummy and the pair has
-# no diffusion end of its own. inp takes the near gate line on the left and the far one on the
-# right, and inn the other way round, so both inputs see the same surroundings.
-set fingers {inp inp inn inn inn inn inp inp inp inp inn inn inn inn inp inp}
+# One diffusion of 11 gates at 0.79 um: a dummy at each end and one on the axis, and four
+# fingers a side in pairs that share a drain, inp inp inn inn on the left and its mirror image on
+# the right. Both ends of each half are tail sources, so every end finger shares its outer source
+# with a dummy and the pair has no diffusion end of its own. inp takes the near gate line on the
+# left and the far one on the right, and inn the other way round, so both inputs see the same
+# surroundings.
+set fingers {inp inp inn inn inn inn inp inp}
 set index 0
 foreach finger $fingers {
-    if {$index < 8} {
-        set x [expr {0.79*($index - 8)}]
+    if {$index < 4} {
+        set x [expr {0.79*($index - 4)}]
         set level [dict get {inp near inn far} $finger]
     } else {
-        set x [expr {0.79*($index - 7)}]
+        set x [expr {0.79*($index - 3)}]
         set level [dict get {inp far inn near} $finger]
     }
     place cmp_core_pair_$level $x 4.1
     incr index
 }
-foreach x {-7.11 0 7.11} {
+foreach x {-3.95 0 3.95} {
     place cmp_core_pair_dummy $x 4.1
 }
 
@@ -123,15 +124,15 @@ foreach x {-7.11 0 7.11} {
 # sp and sn both cross the axis. On the left sp takes the lower track and sn the upper one, on
 # the right the other way round, and the two cross over at the axis, so each sees the same
 # tracks. The tail takes the top track across the whole pair.
-foreach {net x} {tail -6.715 sn -5.925 tail -5.135 sp -4.345 tail -3.555 sp -2.765 tail -1.975 sn -1.185 tail -0.395} {
+foreach {net x} {tail -3.555 sn -2.765 tail -1.975 sp -1.185 tail -0.395} {
     via1 $x [dict get [dict create sp $pa tail $pd sn $pc] $net]
     via1 [expr {-$x}] [dict get [dict create sn $pa tail $pd sp $pc] $net]
 }
 track -11.6 -0.14 $pa
 track 0.51 11.6 $pa
-track -6.875 6.875 $pd
-track -6.085 -0.51 $pc
-track 0.14 6.085 $pc
+track -3.715 3.715 $pd
+track -2.925 -0.51 $pc
+track 0.14 2.925 $pc
 pair m2 -7.61 [expr {$l2 - 0.16}] -7.29 $pa
 
 # CROSSOVER
@@ -146,7 +147,7 @@ rect m3 -0.17 [expr {$pa - 0.17}] 0.17 [expr {$pc + 0.17}]
 rect m3 -0.17 [expr {$pa - 0.17}] 0.87 [expr {$pa + 0.17}]
 
 # TAIL RISERS
-# The tail track climbs to the tail on metal3 at both ends of the tail, over gates of the pair.
+# The tail track climbs to the tail on metal3 at both ends of the tail, over the pair.
 foreach x {-2.96 2.96} {
     via2 $x $pd h
     rect m3 [expr {$x - 0.17}] $pd [expr {$x + 0.17}] $tail_low
@@ -155,11 +156,11 @@ foreach x {-2.96 2.96} {
 
 # GATE LINES OF THE PAIR
 # The inputs change lines at the axis, inn on metal1 and inp over it on metal2.
-rect m1 -6.55 7.305 -0.54 7.625
-rect m1 -6.55 7.805 0.16 8.125
+rect m1 -3.39 7.305 -0.54 7.625
+rect m1 -3.39 7.805 0.16 8.125
 rect m1 -0.16 7.305 0.16 8.125
-rect m1 -0.16 7.305 6.55 7.625
-rect m1 0.54 7.805 6.55 8.125
+rect m1 -0.16 7.305 3.39 7.625
+rect m1 0.54 7.805 3.39 8.125
 via1 -0.7 7.465
 via1 0.7 7.965
 rect m2 -0.86 7.305 0.16 7.625
@@ -169,8 +170,8 @@ rect m2 -0.16 7.805 0.86 8.125
 # DUMMIES
 # Every dummy gate is on vdd. The outer dummies' outer columns climb to the rail in metal1 and
 # take their gates with them. The middle dummy's gate joins the tail's middle source.
-pair m1 -7.665 4.1 -7.345 $rail
-pair m1 -7.665 8.305 -6.95 8.625
+pair m1 -4.505 4.1 -4.185 $rail
+pair m1 -4.505 8.305 -3.79 8.625
 rect m1 -0.115 8.305 0.115 9.1
 
 # REGENERATION TAILS
@@ -262,8 +263,8 @@ tap_strip 12.7 -2.6 psc psd
 
 # PORTS
 foreach {port layer x1 y1 x2 y2} {
-    inp m1 -6.55 7.305 -6.19 7.625
-    inn m1 -6.55 7.805 -6.19 8.125
+    inp m1 -3.39 7.305 -3.03 7.625
+    inn m1 -3.39 7.805 -3.03 8.125
     clk1b m1 -0.2 0.16 0.2 0.48
     clk2b m1 -0.2 3.575 0.2 3.895
     tailgate m1 -0.2 12.205 0.2 12.525
