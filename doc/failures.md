@@ -420,3 +420,90 @@ circuits yet.
 - At that step a ramp's crossing 0.05 V from its end was still missed in 5 of 30 runs of the CI
   run of 81035c3, which the model bench failed on. The switch resistance is now read from
   0.1 to 1.1 V, 0.1 V inside both ends of each ramp, and the CI runs since gave every value.
+
+## Wider input pair at the same tail current (open)
+
+At ff_hot the 12/0.5 pair ran at 0.17 to 0.20 V of overdrive and left saturation below 0.1 V, so
+its gm/Id fell and the latch decided the last bits. We tried a 24/0.5 pair at the same tail
+current, with the window's tail copy (xdelay1c) as the one device changed in `clk2_delay`. The
+design targets were floor noise of at most 0.5 mV, a floor shift of at most 1.5 mV over 30
+samples, pregain of at least 1.2 at every common mode and at most 1.7 ns of decision time at
+ss_cold. Every figure is on the extracted comparator, from
+`signoff sim signoff/becsar.toml BENCH --corner C -j 2` (offset with `--samples 30`), and is
+given as tt / ss_cold / ff_hot. "Before" is the 12/0.5 pair as first drawn.
+
+| attempt | pair, tail copy | decision time | pregain, lowest | pair margin at 0 V | noise at 0 V |
+|---|---|---|---|---|---|
+| before | 12/0.5, 3.4 um | 1.59 / 1.88 / 1.48 ns | 1.84 / 2.74 / 1.27 | -0.080 / -0.078 / -0.131 V | 0.74 mV at ff_hot |
+| 11 | 24/0.5, 3.4 um | 1.61 / 1.91 / 1.50 ns | 1.53 / 2.42 / 1.17 | -0.037 / -0.039 / -0.084 V | 0.65 mV at ff_hot |
+| 12 | 24/0.5, 2.6 um | 1.98 ns at ss_cold, 1.58 ns at ff_hot | 3.20 at ss_cold, 1.67 at ff_hot | -0.063 / -0.117 V at ss_cold / ff_hot | not run |
+| 13 | 24/0.5, 3.2 um | 1.62 / 1.92 / 1.52 ns | 1.66 / 2.58 / 1.28 | -0.044 / -0.044 / -0.092 V | 0.34 / 0.28 / 0.63 mV |
+
+- Attempt 11: at the same window the wider pair ran at 0.075 to 0.11 V of overdrive at ff_hot
+  and kept 0.04 V more margin at the floor, but its drains and overlap load sp and sn, so the
+  outputs rose 0.126 V by the clk2 edge at 0.6 V instead of 0.162 V. The pregain at 0.6 V fell
+  to 1.17, below the row's 1.2.
+- Attempt 12: a 2.6 um copy lengthened the window by 12 % at ff_hot and 8 % at ss_cold, which
+  raised the pregain to 1.67 at ff_hot and put the decision time at 1.98 ns at ss_cold, 20 ps
+  inside the limit.
+- Attempt 13 brought the floor noise at ff_hot from 0.74 to 0.63 mV and the worst floor shift at
+  ff_hot to 1.84 mV, with the lowest pregain unchanged. It missed the specification's offset
+  shift between 0.6 and 0.1 V at tt and ss_cold, 1.60 and 1.91 mV on sample 10 against 1.5 mV
+  (floor shift 1.72 and 2.03 mV), where the 12/0.5 pair in the drawing below gives 1.33 mV at
+  ss_cold (floor 1.52 mV). The cause was not isolated, since `make breakdown` was not run on the
+  wider pair. The wider pair also added about 2 % to Cp/Ctot
+  (`sampler` with 40 fF per input, 5.60 / 4.36 / 7.31 % against 4.12 / 3.24 / 5.35 %), since the
+  extracted comparator in reset loads each input with 26 to 33 fF against 15 to 17 fF (an AC
+  deck under the run folder's header).
+- We therefore returned to the 12/0.5 pair and the 3.4 um copy. The array benches keep 20 fF
+  per input, above the 13 to 17 fF of the drawing below.
+- The copy cannot set the decision time to 1.7 ns. At ss_cold the window goes as
+  0.98 ns um / W + 0.86 ns over 2.6 to 3.4 um, because the copy's own drain loads delay1. 1.7 ns
+  would need a copy about as wide as the tail, which would shorten the ff_hot window to about
+  0.58 ns, where the pregain falls far below 1.2 (1.17 at 0.81 ns). Of the 0.58 to 0.68 ns after
+  clk2b, 0.53 to 0.61 ns is regeneration from 2 to 3 mV, with both outputs near 0.9 V, where
+  neither half of the latch has much gain. An lvt latch NMOS or three times its width moved the
+  decision time by less than 10 ps (scratch copies of the extracted netlist of attempt 13, at
+  ss_cold and 0.6 V).
+- State: the floor noise (0.71 mV at ff_hot) and the decision time (1.90 ns at ss_cold) miss
+  their design targets after three attempts. With the drawing below the floor shift meets
+  1.5 mV at tt and ff_hot and misses it at ss_cold by 0.02 mV.
+
+## Symmetry of the drawn core
+
+The pair is now one diffusion of 11 gates at 0.79 um: a dummy at each end, one on the axis and
+four 3 um fingers a side in drain-sharing pairs, inp inp inn inn on the left and its mirror image
+on the right. Each half ends on a tail source, so the end fingers share their sources with
+dummies and see no diffusion end. The dummies are gated off by vdd, and the schematic carries
+them, because LVS keeps a dummy whose terminals are not all on one net. The tail moved to a
+fourth track across the pair, which the 3 um fingers leave room for, and everything above the
+pair moved up 1 um. The right-hand latch PMOS, latch NMOS, reset and regeneration tail are
+flipped copies of the left-hand ones about their gate centres, so the halves are mirror images.
+Only the regeneration tail's cell is asymmetric (its gate contacts alternate sides), so the
+others draw the same shapes as before, and the two output tracks of the cross-coupling still
+differ. `signoff run signoff/cmp_core.toml` passes DRC, LVS and its row.
+
+Figures of the comparator with this core, from the same commands as above:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| decision time, worst | 1.61 ns | 1.90 ns | 1.52 ns |
+| pregain, lowest (at 0.6 V) | 1.64 | 2.42 | 1.22 |
+| pregain at 0 V | 1.90 | 3.21 | 1.28 |
+| pair margin at 0 V | -0.061 V | -0.058 V | -0.115 V |
+| noise at 0 V | 0.38 mV | 0.30 mV | 0.71 mV |
+| offset shift, worst of 30 | 0.98 mV | 1.33 mV | 1.05 mV |
+| floor shift, worst of 30 | 1.48 mV | 1.52 mV | 1.45 mV |
+| core's own offset at the input | 0.50 to 0.55 mV | 0.37 to 0.41 mV | 0.56 to 0.61 mV |
+
+- Against the first drawing the pair margin at the floor improved by 0.02 V at every corner and
+  the floor noise by 0.04 mV, but the lowest pregain at ff_hot fell from 1.27 to 1.22 and the
+  decision time at ss_cold rose by 20 ps. The extracted wiring on the tail rose from 9.9 to
+  10.2 fF.
+- The floor shift at ff_hot fell to 1.45 mV, from 2.27 mV in the CI run of ae6b9e6, whose
+  offset bench idled one cycle. The first drawing was not rerun on the current offset bench.
+- The core's own offset is two to three times that of the first drawing (0.14 to 0.19 mV). sp
+  carries 0.10 fF more coupling to the tail than sn, because its track on the right passes over
+  the tail column on the axis and sn's track on the left stops short of it. Extending sn's track
+  over its own axis column brings the difference to 0.04 fF (a DRC and LVS run with its
+  extraction), but that drawing was not simulated, so it is not committed.
