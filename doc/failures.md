@@ -502,8 +502,11 @@ Figures of the comparator with this core, from the same commands as above:
   10.2 fF.
 - The floor shift at ff_hot fell to 1.45 mV, from 2.27 mV in the CI run of ae6b9e6, whose
   offset bench idled one cycle. The first drawing was not rerun on the current offset bench.
-- The core's own offset is two to three times that of the first drawing (0.14 to 0.19 mV). sp
-  carries 0.10 fF more coupling to the tail than sn, because its track on the right passes over
-  the tail column on the axis and sn's track on the left stops short of it. Extending sn's track
-  over its own axis column brings the difference to 0.04 fF (a DRC and LVS run with its
-  extraction), but that drawing was not simulated, so it is not committed.
+- The core's own offset is two to three times that of the first drawing (0.14 to 0.19 mV), and
+  its cause is not found. sp carries 0.10 fF more coupling to the tail than sn, because its
+  track on the right passes over the tail column on the axis and sn's track on the left stops
+  short of it. Extending sn's track over its own axis column brings that to 0.04 fF but leaves
+  the core's own offset within 0.03 mV of the figures above (`decision` at the three corners on
+  a scratch copy), so the track is left as drawn. Other differences of the extraction against
+  the first drawing are outp against outn to clk2b (0.024 fF, was 0.011 fF), sn against sp to
+  vss (0.08 fF) and to the other input (0.05 fF).
