@@ -106,6 +106,7 @@ row.
 | the clk2 chain's first stage drawn as a plain inverter | `tests/faults/clk2_short_chain.patch` | `pregain` |
 | the return capacitor of the tail bias left out of `clk2_delay` | `tests/faults/clk2_no_return.patch` | `bias_spread` |
 | the drivers of weights 32 and 16 of `cdac` on each other's bit | `tests/faults/cdac_swapped_bits.patch` | `dc_codes` |
+| the MIM lines of `cdac` without `mult`, so each weight draws one unit's mismatch | `tests/faults/cdac_one_draw.patch` | `array_area_law` |
 | the last comparison never stored by `sar_logic` | `tests/faults/sar_logic_skip_lsb.patch` | `logic_bench` |
 
 The swapped bits also move the model, because the model bench measures the array's steps in
