@@ -24,11 +24,11 @@ vinn inn_drive 0 pwl(0 {vcm+0.5m} {tstep1} {vcm+0.5m} {tstep1+100p} {vcm-0.5m}
 vpairmid_s pairmid_s 0 1.5
 vpairmid_g pairmid_g 0 {vcm}
 vpairmid_d pairmid_d 0 1.2
-xpairmid pairmid_d pairmid_g pairmid_s vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xpairmid pairmid_d pairmid_g pairmid_s vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 vpairedge_s pairedge_s 0 1.5
 vpairedge_g pairedge_g 0 {vcm}
 vpairedge_d pairedge_d 0 1.2
-xpairedge pairedge_d pairedge_g pairedge_s vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xpairedge pairedge_d pairedge_g pairedge_s vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 vtailmid_d tailmid_d 0 1.5
 vtailmid_g tailmid_g 0 0.9
 xtailmid tailmid_d tailmid_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74

@@ -51,13 +51,13 @@ xtaildown tailgate clk1 bias bias sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 a
 xtailpass tailgate clk1b bias vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ regular threshold, so it stays off in reset at ff_hot
 
 * DELAY CHAIN
-* Only the falling clk1b edge is delayed. A 3.2/12 copy of the tail, on the tail gate itself, charges
+* Only the falling clk1b edge is delayed. A 3.4/12 copy of the tail, on the tail gate itself, charges
 * delay1 once xdelay1n lets go, so t_int follows C/I from the moment the tail turns on and the
 * outputs rise by about the same amount at every corner. No switch sits in series with it,
 * because one there either degenerates it or shares charge with delay1.
 xreleasep release clk1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the tail gate pull-up
 xreleasen release clk1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ releases delay1 with the tail gate
-xdelay1c delay1 tailgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 3.2/12 of the tail on its own gate charges delay1 and sets the window
+xdelay1c delay1 tailgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ 3.4/12 of the tail on its own gate charges delay1 and sets the window
 xdelay1n delay1 release vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds delay1 low in reset
 xdelay2p delay2 delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise of delay2 in reset
 xdelay2n delay2 delay1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trips on the delay1 ramp near vdd/2

@@ -9,13 +9,8 @@ xtail tail tailgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 
 * The pair is drawn at l=0.5, where the lvt threshold is clearly higher than at 0.35, and the
 * latch PMOS stay at 0.35. That keeps the pair saturated longer at low common mode, where a pair in
 * triode passes the latch PMOS threshold mismatch straight into its current split.
-xinp sn inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ lvt for headroom at vcm 0.6 V, l for threshold above the latch PMOS, gate area near 6 um2 for the top-plate parasitic
-xinn sp inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=4 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ matches xinp
-
-* The dummies share the pair's diffusion, so each end finger sees a gate beyond its source.
-xdummyl tail vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.435 as=0.87 pd=3.29 ps=6.58 $ one finger of the pair, off
-xdummyr tail vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.435 as=0.87 pd=3.29 ps=6.58 $ matches xdummyl
-xdummym tail vdd tail vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.435 as=0.435 pd=3.29 ps=3.29 $ on the axis between the two halves, off
+xinp sn inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ lvt for headroom at vcm 0.6 V, l for threshold above the latch PMOS, gate area near 6 um2 for the top-plate parasitic
+xinn sp inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ matches xinp
 
 * LATCH
 * Wide latch PMOS keep sp and sn low, which keeps the pair saturated longer at low common mode,

@@ -37,7 +37,7 @@ row_device clk2_pfet_w4 $pfet [list w 2 l 0.15 nf 2 {*}$up]
 row_device clk2_pfet_w8 $pfet [list w 2 l 0.15 nf 4 {*}$up]
 row_device clk2_pfet_w0p42_l6p5 $pfet [list w 0.42 l 6.5 nf 1 {*}$up]
 row_device clk2_pfet_lvt_w1p5_l0p5 $pfet_lvt [list w 1.5 l 0.5 nf 1 {*}$up]
-row_device clk2_pfet_lvt_w3p2_l0p5 $pfet_lvt [list w 3.2 l 0.5 nf 1 viasrc 0 diffcov 30 {*}$up]
+row_device clk2_pfet_lvt_w3p4_l0p5 $pfet_lvt [list w 3.4 l 0.5 nf 1 viasrc 0 diffcov 30 {*}$up]
 row_device clk2_pfet_lvt_w6_l0p5 $pfet_lvt [list w 3 l 0.5 nf 2 {*}$up]
 row_device clk2_nfet_lvt_w16 $nfet_lvt [list w 4 l 0.15 nf 4 {*}$up]
 row_device clk2_nfet_w1 $nfet [list w 1 l 0.15 nf 1 {*}$down]
@@ -285,7 +285,7 @@ place xreleasen clk2_nfet_w1 lower 35.1
 
 place xbiasp2 clk2_pfet_lvt_w1p5_l0p5 upper 36.4
 place xbiasp1 clk2_pfet_lvt_w6_l0p5 upper 37.8
-place xdelay1c clk2_pfet_lvt_w3p2_l0p5 upper 40.1
+place xdelay1c clk2_pfet_lvt_w3p4_l0p5 upper 40.1
 place xdelay1n clk2_nfet_w1_chain lower 40.45
 
 place xdelay2p clk2_pfet_w1_stage upper 41.6
