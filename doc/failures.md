@@ -607,13 +607,11 @@ decision see one tail current. Over 30 samples (`signoff sim signoff/becsar.toml
 | corner | shift, before / after | shift to the floor, before / after |
 |---|---|---|
 | ff_hot | 1.29 / 0.94 mV | 2.27 / 1.64 mV (5 and 2 samples above 1.5 mV) |
-| tt | not rerun / 1.02 mV | 1.84 / 1.60 mV (1 sample above 1.5 mV) |
-| ss_cold | not rerun / 1.29 mV | not rerun / 1.84 mV (3 samples above 1.5 mV) |
+| tt | 1.33 / 1.02 mV | 1.84 / 1.60 mV (1 sample above 1.5 mV) |
+| ss_cold | 1.13 / 1.29 mV | 1.84 / 1.84 mV (3 samples above 1.5 mV) |
 
-The ff_hot figures before come from a run on commit 8299a3b with the same command. The tt
-figure before is the one given for the repaired bench, not rerun here, and ss_cold has no figure
-before on the repaired bench (1.80 mV on the bench that idled one cycle). The shift to the
-floor is still open.
+The figures before come from runs on commit 8299a3b with the same command (see "Comparator on
+the repaired benches, before the gm levers"). The shift to the floor is still open.
 
 ## Constant-gm tail reference (open)
 
@@ -696,19 +694,21 @@ given as tt / ss_cold / ff_hot. "Before" is the 12/0.5 pair as first drawn.
   decision time by less than 10 ps (scratch copies of the extracted netlist of attempt 13, at
   ss_cold and 0.6 V).
 - State: the floor noise (0.71 mV at ff_hot) and the decision time (1.90 ns at ss_cold) miss
-  their design targets after three attempts. With the drawing below the floor shift meets
-  1.5 mV at tt and ff_hot and misses it at ss_cold by 0.02 mV.
+  their design targets after three attempts. With the drawing below, and without the bias
+  return, the floor shift meets 1.5 mV at tt and ff_hot and misses it at ss_cold by 0.02 mV.
 
-## Symmetry of the drawn core
+## Symmetry of the drawn core (not kept)
 
-The pair is now one diffusion of 11 gates at 0.79 um: a dummy at each end, one on the axis and
+This drawing was made and measured without the bias return of "Tail bias through a
+conversion". With the return it missed the specification's offset shift at ss_cold (see the
+next section), so the first drawing is kept. In the drawing below, the pair is one diffusion of 11 gates at 0.79 um: a dummy at each end, one on the axis and
 four 3 um fingers a side in drain-sharing pairs, inp inp inn inn on the left and its mirror image
 on the right. Each half ends on a tail source, so the end fingers share their sources with
-dummies and see no diffusion end. The dummies are gated off by vdd, and the schematic carries
+dummies and see no diffusion end. The dummies are gated off by vdd, and the schematic carried
 them, because LVS keeps a dummy whose terminals are not all on one net. The tail moved to a
 fourth track across the pair, which the 3 um fingers leave room for, and everything above the
-pair moved up 1 um. The right-hand latch PMOS, latch NMOS, reset and regeneration tail are
-flipped copies of the left-hand ones about their gate centres, so the halves are mirror images.
+pair moved up 1 um. The right-hand latch PMOS, latch NMOS, reset and regeneration tail were
+flipped copies of the left-hand ones about their gate centres, so the halves were mirror images.
 Only the regeneration tail's cell is asymmetric (its gate contacts alternate sides), so the
 others draw the same shapes as before, and the two output tracks of the cross-coupling still
 differ. `signoff run signoff/cmp_core.toml` passes DRC, LVS and its row.
@@ -740,3 +740,33 @@ Figures of the comparator with this core, from the same commands as above:
   a scratch copy), so the track is left as drawn. Other differences of the extraction against
   the first drawing are outp against outn to clk2b (0.024 fF, was 0.011 fF), sn against sp to
   vss (0.08 fF) and to the other input (0.05 fF).
+
+## Mirrored core with the bias return (not kept)
+
+The bias return and the mirrored core were each measured alone, so both went together before
+the sign-off run. Figures on the extracted comparator (`signoff sim signoff/becsar.toml BENCH
+--corner C`, offset with its 30 samples), tt / ss_cold / ff_hot:
+
+| version | lowest pregain | decision time | noise at 0 V | offset shift | floor shift |
+|---|---|---|---|---|---|
+| first drawing with the return, 3.4 um copy, kept | 1.81 / 2.76 / 1.23 | 1.54 / 1.83 / 1.44 ns | 0.41 / 0.34 / 0.75 mV | 1.02 / 1.29 / 0.94 mV | 1.60 / 1.84 / 1.64 mV |
+| mirrored core alone, 3.4 um copy | 1.64 / 2.42 / 1.22 | 1.61 / 1.90 / 1.52 ns | 0.38 / 0.30 / 0.71 mV | 0.98 / 1.33 / 1.05 mV | 1.48 / 1.52 / 1.45 mV |
+| mirrored core with the return, 3.4 um copy | 1.63 / 2.46 / 1.18 | 1.57 / 1.84 / 1.48 ns | 0.38 / 0.31 / 0.72 mV | 1.45 at tt, 1.56 at ss_cold | 1.45 at tt, 1.91 at ss_cold |
+| as above, 3.3 um copy | not run | not run | not run | 1.52 at ss_cold | 1.99 at ss_cold |
+| as above, 3.2 um copy | 1.74 / 2.59 / 1.27 | 1.59 / 1.86 / 1.50 ns | 0.37 / 0.32 / 0.70 mV | 1.29 / 1.52 / 0.98 mV | 1.37 / 1.91 / 1.33 mV |
+
+- With the return, the mirrored core's pregain at ff_hot fell to 1.18 at 0.6 V, below the row,
+  because the return shortens the window by about 0.04 ns. A 3.2 um window copy restores 1.27.
+- At ss_cold the mirrored core with the return missed the specification's offset shift on one
+  sample (sample 5, 1.52 to 1.56 mV against 1.5 mV) with every copy tried, and its floor shift
+  rose to 1.91 mV, where each part alone gave 1.29 and 1.33 mV of offset shift. The window is
+  not the cause, since the three copies read within 0.04 mV. The interplay was not isolated.
+- The first drawing with the return meets every row of `decision`, `noise`, `offset` and
+  `bias_conversion` except the floor shift, so it is kept, and the mirrored drawing stays here
+  as a record. The plan's description of mirrored latch halves does not hold for the drawn core,
+  which keeps shifted copies (doc/design_review.rst, M3).
+- The 3.4 um row comes from the merged tree of commit 9258452, except its offset at ss_cold,
+  which, like the 3.3 um row, comes from a scratch tree of commit a66b197 with only the copy
+  changed. The 3.2 um row is commit a66b197, and the first two rows are the figures of the
+  sections above.
+
