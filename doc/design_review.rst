@@ -345,3 +345,88 @@ no second state, reference headroom at 1.62 V and -40 C, bias recovery after ``e
 is held low and after the clock is held high for 500 ns, and power within the 0.4 mW limit.
 The architecture's 60 uW share for the comparator no longer holds, and its start-up statement
 is replaced by the rows above.
+
+Review of the drawn comparator and the model
+--------------------------------------------
+
+A review of the drawn comparator, its benches and the model found the faults below, each with a
+failing case on the extracted comparator or under signoff's own header. Figures of the fixes
+are from ``signoff sim`` runs recorded in doc/failures.md, and the converter's figures from the
+CI run named in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Under signoff, which simulates the kit's combined library, ``cdac``'s ``m=N mf=N``
+       made each weight N copies of one draw. The 256-unit weight read 0.42 % sigma, the
+       sigma of one unit, and the model's SNDR of 49.1 dB worst was this artefact.
+     - serious
+     - Every MIM line passes ``m=N mult=N mf=N``, so each weight draws the mismatch of its
+       whole area in either library. The budget takes the combined library's 0.41 % unit
+       sigma, and the datasheet gives the model's SNDR under the older library's 2.87 % as a
+       sensitivity. DR8 and doc/failures.md are corrected. With nothing else changed the
+       model read 56.62 to 57.38 dB at ff_hot, 58.49 to 59.18 dB at tt and 59.13 to 59.83 dB
+       at ss_cold (ten samples each).
+     - ``array_mismatch`` reads 1000 copies of the array's MIM lines, and the project row
+       ``array_area_law`` holds every weight to the area law within 0.8 to 1.2 (0.95 to 1.04
+       at tt). The planted fault that drops ``mult`` reads 16.6. The ``sndr`` row with ten
+       samples at each corner.
+   * - M2
+     - ``pregain`` divided the +1 mV decision alone and printed 1.50 at ff_hot, where the
+       differential gain was 1.19 to 1.28.
+     - serious
+     - Pregain is the difference of the two polarities' output differences over the
+       difference of their inputs, and the output imbalance is printed on its own.
+     - ``pregain`` at every corner and common mode (1.23 lowest, at ff_hot).
+   * - M3
+     - At ff_hot the pair's margin at the floor was -0.131 V, its overdrive 0.17 to 0.20 V,
+       and the floor shift 2.27 mV with 0.74 mV of floor noise.
+     - serious
+     - Three levers were tried. A constant-gm reference from the pair's device type raised
+       the ff_hot current 2.6 to 4.4 times over ss_cold and lost pregain and start-up. A 24/0.5
+       pair missed the specification's offset shift at tt and ss_cold. A mirrored core with the
+       pair's dummies in its diffusion missed it at ss_cold once the bias return of M4 was in.
+       None is kept. With the M4 fix the floor shift is 1.60 / 1.84 / 1.64 mV at tt / ss_cold /
+       ff_hot and stays in the pending list, and the floor noise at ff_hot is 0.75 mV.
+     - ``pair_saturation``, ``pregain``, ``offset_shift_floor`` and ``input_noise_low_cm``
+       at every corner on the extracted comparator.
+   * - M4
+     - Through a conversion at ff_hot the bias stood +0.25 mV from idle for bit 9 and
+       +18.6 mV from bit 6 on, so bit 9 was decided at a tail current about 6 % off. The
+       offset bench idled one cycle where the converter idles two, and the model's 0.3 V
+       search held its common mode unchecked.
+     - moderate
+     - Most of the kick came from the 27 fF null capacitor itself. A 37 fF capacitor from bias
+       to an inverted clk2b returns its charge after the window, which leaves the spread at
+       0.32 / 1.31 / 0.19 mV. The 0.6 V offset searches idle two cycles, and the model's
+       offset table holds all four searches within 2 mV.
+     - ``bias_conversion`` with the rows ``bias_spread`` and ``held_common_mode_conversion``
+       at every corner, the planted fault that removes the return, and the row
+       ``held_common_mode_model``.
+   * - M5
+     - ``sampler`` at ff_hot gave 2.025 V of gate-source on xmps with the limit equal to the
+       supply. Read over every device of the switch, the phase drivers included, it was 2.185 V.
+     - serious
+     - Every device of the switch but xmn is one of the kit's 5 V devices, held to its 5.0 V
+       gate rating, and the gate discharges to vss. The 1.8 V stress is at most 1.87 V at the
+       corners and 1.94 V at ss with 1.98 V and -40 C.
+     - ``switch_stress`` and ``switch_stress_5v`` at every corner and at that crossing.
+
+Of the lesser observations:
+
+- The latch halves of the drawn ``cmp_core`` are shifted copies, not the mirror images that the
+  plan describes. A mirrored drawing was made and passed DRC and LVS, but with the bias return
+  it missed the offset shift at ss_cold, so the shifted copies stay. The pair's dummies still
+  sit in their own diffusions.
+- Through every decision the decision time at ss_cold is 1.83 ns against 2.0 ns. A 1.7 ns
+  target was missed, because most of the time after clk2b is regeneration from 2 to 3 mV with
+  both outputs near 0.9 V, and the window copy cannot shorten it without losing pregain at
+  ff_hot.
+- Each block deck of the model still draws its own mismatch under the sample's seed.
