@@ -9,9 +9,11 @@ clock cycles a conversion.
 
 The comparator's tail sits on a Vgs/R current reference while it integrates, and the clk2
 delay chain is charged by a copy of the tail, so the integration window follows the current
-and the pre-gain holds across corners. The comparator core, its SR latch and the clk2 delay
-generator are drawn in Magic and simulated from their extraction. The sampling switch is a
-bootstrapped NMOS, and the switch and the capacitor arrays are still schematics. A
+and the pre-gain holds across corners. A capacitor driven from clk2 returns the charge that
+each cycle kicks into the reference, so every decision of a conversion sees the same bias. The
+comparator core, its SR latch and the clk2 delay generator are drawn in Magic and simulated
+from their extraction. The sampling switch is a bootstrapped NMOS whose boost devices are the
+kit's 5 V devices, and the switch and the capacitor arrays are still schematics. A
 real-number model in SystemVerilog, around the same conversion logic, takes its parameters
 from block simulations at each corner and mismatch sample and carries the long records.
 
