@@ -41,13 +41,13 @@ dynamic figures and error budget at each corner.
 <!-- BEGIN rows: written by doc/datasheet.py from a sign-off run; edit the script, not the table -->
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| decision_time | at most 2.0 ns | 1.58 | 1.88 | 1.47 | extracted | met |
-| offset_shift | at most 1.5 mV | 1.29 | 1.13 | 1.25 | extracted | met |
-| input_noise | at most 0.8 mV rms | 0.313 | 0.229 | 0.565 | extracted, .noise estimate | met |
-| dc_codes | at most 2.0 LSB | 0.429 | 0.571 | 0.571 | mixed | met |
-| sine_tt | at least 55 dB | 60.1 |  |  | mixed | met |
-| power | at most 0.4 mW | 0.174 |  |  | mixed | met |
-| sndr | at least 55 dB | 49.5 | 50.2 | 49.1 | model | missed |
+| decision_time | at most 2.0 ns | 1.54 | 1.83 | 1.43 | extracted | met |
+| offset_shift | at most 1.5 mV | 1.02 | 1.29 | 0.938 | extracted | met |
+| input_noise | at most 0.8 mV rms | 0.314 | 0.23 | 0.573 | extracted, .noise estimate | met |
+| dc_codes | at most 2.0 LSB | 0.857 | 0.714 | 0.571 | mixed | met |
+| sine_tt | at least 55 dB | 60.6 |  |  | mixed | met |
+| power | at most 0.4 mW | 0.186 |  |  | mixed | met |
+| sndr | at least 55 dB | 58.5 | 57.4 | 56.5 | model | met |
 | model_agreement | at most 1.0 LSB | 1 | 1 | 1 | model against mixed | met |
 | logic_bench | at most 0 | 0 |  |  | RTL | met |
 | logic_reset | at most 0 | 0 |  |  | RTL | met |
@@ -56,28 +56,33 @@ dynamic figures and error budget at each corner.
 | flow_hold_slow | at least 0 ns | 0.342 |  |  | routed layout | met |
 | flow_setup_fast | at least 0 ns | 2.36 |  |  | routed layout | met |
 | flow_hold_fast | at least 0 ns | 0.2 |  |  | routed layout | met |
-| sampler_sndr | at least 64 dB | 95.7 | 85.9 | 81.4 | schematic | met |
-| top_plate_parasitic | at most 8 % | 4.12 | 3.24 | 5.35 | schematic | met |
-| hold_droop | at most 0.25 LSB | 4.13e-04 | 8.53e-07 | 0.0973 | schematic | met |
-| junction_forward_bias | at most 300 mV | 216.4 | 236.1 | 275.9 | schematic | met |
-| decision_time_low_cm | at most 2.0 ns | 1.59 | 1.88 | 1.48 | extracted | met |
-| input_noise_low_cm | at most 0.8 mV rms | 0.409 | 0.339 | 0.743 | extracted, .noise estimate | met |
-| offset_shift_floor | at most 1.5 mV | 1.8 | 1.8 | 2.27 | extracted | missed |
-| offset_known_answer | 1.95 to 2.05 mV | 1.99 | 2.03 | 1.99 | extracted | met |
+| sampler_sndr | at least 64 dB | 81.3 | 82 | 76 | schematic | met |
+| top_plate_parasitic | at most 8 % | 4.12 | 3.23 | 5.35 | schematic | met |
+| hold_droop | at most 0.25 LSB | 4.93e-04 | 1.41e-05 | 0.109 | schematic | met |
+| junction_forward_bias | at most 300 mV | 241.1 | 265.0 | 275.5 | schematic | met |
+| decision_time_low_cm | at most 2.0 ns | 1.55 | 1.83 | 1.44 | extracted | met |
+| input_noise_low_cm | at most 0.8 mV rms | 0.411 | 0.341 | 0.755 | extracted, .noise estimate | met |
+| offset_shift_floor | at most 1.5 mV | 1.6 | 1.84 | 1.64 | extracted | missed |
+| offset_known_answer | 1.95 to 2.05 mV | 2.03 | 1.99 | 1.99 | extracted | met |
 | unresolved_q_at_rail | at most 0.16 V | 2.22e-16 | 0 | 1.00e-06 | extracted | met |
-| switch_stress | at most 1.98 V | 1.86 | 1.87 | 2.03 | schematic | missed |
+| switch_stress | at most 1.98 V | 1.74 | 1.6 | 1.87 | schematic | met |
+| switch_stress_5v | at most 5.0 V | 3.02 | 2.91 | 3.12 | schematic | met |
 | no_clipping_near_full_scale | at most 0 | 0 | 0 | 0 | mixed | met |
-| held_common_mode | at most 2 mV | 0.0109 | 8.30e-03 | 0.0142 | extracted | met |
-| held_common_mode_offset | at most 2 mV | 0.118 | 0.051 | 0.188 | extracted | met |
-| pregain | at least 1.2 | 2.17 | 3.16 | 1.5 | extracted | met |
-| pair_saturation | at least -0.2 V | -0.0805 | -0.0777 | -0.131 | extracted | met |
-| bias_startup | at most 100 ns | 46.6 | 73.3 | 25.8 | extracted | met |
-| bias_startup_level | at most 3 mV | 6.38e-04 | 3.45e-05 | 1.78e-04 | extracted | met |
-| bias_startup_off | at most 0.1 V | 4.53e-04 | 7.79e-05 | 1.25e-03 | extracted | met |
+| array_area_law | 0.8 to 1.2 | 1.03 |  |  | array_mismatch | met |
+| held_common_mode | at most 2 mV | 0.0135 | 0.0102 | 0.0178 | extracted | met |
+| held_common_mode_offset | at most 2 mV | 0.121 | 0.0528 | 0.192 | extracted | met |
+| held_common_mode_model | at most 2 mV | 0.122 | 0.055 | 0.193 | model | met |
+| held_common_mode_conversion | at most 2 mV | 0.0133 | 0.0103 | 0.0177 | bias_conversion | met |
+| pregain | at least 1.2 | 1.81 | 2.76 | 1.23 | extracted | met |
+| pair_saturation | at least -0.2 V | -0.0856 | -0.085 | -0.134 | extracted | met |
+| bias_startup | at most 100 ns | 46.6 | 74.2 | 26.4 | extracted | met |
+| bias_startup_level | at most 3 mV | 6.35e-04 | 6.36e-05 | 1.81e-04 | extracted | met |
+| bias_startup_off | at most 0.1 V | 3.36e-04 | 3.99e-07 | 1.08e-03 | extracted | met |
+| bias_spread | at most 2 mV | 0.317 | 1.31 | 0.19 | bias_conversion | met |
 <!-- END rows -->
 
 <!-- BEGIN run: written by doc/datasheet.py from a sign-off run; edit the script, not the table -->
-Every figure in the tables above comes from the CI run of commit f603261 on a clean clone, 2026-12-25 (`signoff run signoff/becsar.toml`).
+Every figure in the tables above comes from the CI run of commit 8388e67 on a clean clone, 2026-12-25 (`signoff run signoff/becsar.toml`).
 <!-- END run -->
 
 Missed rows stand in `signoff/pending` with their reasons, and `doc/failures.md` keeps the
@@ -144,25 +149,27 @@ doc/.
 
 ## CI time
 
-The CI run of commit b04835a took 1541 s on an 8-core machine from a clean clone and exited 0.
-The converter's sign-off took 1468 s of it, of which its three planted faults took 343 s, and
-the three drawn blocks 37 s. Its bench runs add up to 148 CPU minutes, as printed by
+The CI run of commit 8388e67 took 1693 s on an 8-core machine from a clean clone and exited 0.
+The converter's sign-off took 1629 s of it, of which its five planted faults took 472 s, and
+the three drawn blocks 34 s. Its bench runs add up to 149 CPU minutes, as printed by
 `benches/run_times.py` at the end of CI (each ngspice run is single-threaded, so its wall time
-stands for its CPU time, and the flow runs OpenROAD on two threads). Its figures are exactly
-those of the run of f603261 that the results above come from.
+stands for its CPU time, and the flow runs OpenROAD on two threads). The results above come
+from the same run.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| offset | 96 | 61.5 |
-| model | 30 | 54.4 |
-| sine | 1 | 10.3 |
-| dc_codes | 3 | 8.8 |
-| decision | 12 | 6.4 |
-| sampler | 3 | 3.8 |
-| flow | 1 | 1.4 |
-| noise | 12 | 0.8 |
+| offset | 96 | 68.2 |
+| model | 30 | 47.1 |
+| sine | 1 | 8.7 |
+| dc_codes | 3 | 7.9 |
+| decision | 12 | 5.8 |
+| bias_conversion | 3 | 3.8 |
+| sampler | 3 | 3.1 |
+| array_mismatch | 2 | 1.8 |
+| flow | 1 | 1.3 |
+| noise | 12 | 0.7 |
 | logic | 1 | 0.1 |
-| total | 159 | 147.5 |
+| total | 164 | 148.6 |
 
 A model run takes about 100 s: 19 s for the array bench, 43 s for the four offset searches,
 19 s for the four noise runs and 20 s for the model itself (Icarus, 4098 conversions). A

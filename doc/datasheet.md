@@ -70,13 +70,13 @@ their attempts.
 <!-- BEGIN rows: written by doc/datasheet.py from a sign-off run; edit the script, not the table -->
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| decision_time | at most 2.0 ns | 1.58 | 1.88 | 1.47 | extracted | met |
-| offset_shift | at most 1.5 mV | 1.29 | 1.13 | 1.25 | extracted | met |
-| input_noise | at most 0.8 mV rms | 0.313 | 0.229 | 0.565 | extracted, .noise estimate | met |
-| dc_codes | at most 2.0 LSB | 0.429 | 0.571 | 0.571 | mixed | met |
-| sine_tt | at least 55 dB | 60.1 |  |  | mixed | met |
-| power | at most 0.4 mW | 0.174 |  |  | mixed | met |
-| sndr | at least 55 dB | 49.5 | 50.2 | 49.1 | model | missed |
+| decision_time | at most 2.0 ns | 1.54 | 1.83 | 1.43 | extracted | met |
+| offset_shift | at most 1.5 mV | 1.02 | 1.29 | 0.938 | extracted | met |
+| input_noise | at most 0.8 mV rms | 0.314 | 0.23 | 0.573 | extracted, .noise estimate | met |
+| dc_codes | at most 2.0 LSB | 0.857 | 0.714 | 0.571 | mixed | met |
+| sine_tt | at least 55 dB | 60.6 |  |  | mixed | met |
+| power | at most 0.4 mW | 0.186 |  |  | mixed | met |
+| sndr | at least 55 dB | 58.5 | 57.4 | 56.5 | model | met |
 | model_agreement | at most 1.0 LSB | 1 | 1 | 1 | model against mixed | met |
 | logic_bench | at most 0 | 0 |  |  | RTL | met |
 | logic_reset | at most 0 | 0 |  |  | RTL | met |
@@ -85,24 +85,29 @@ their attempts.
 | flow_hold_slow | at least 0 ns | 0.342 |  |  | routed layout | met |
 | flow_setup_fast | at least 0 ns | 2.36 |  |  | routed layout | met |
 | flow_hold_fast | at least 0 ns | 0.2 |  |  | routed layout | met |
-| sampler_sndr | at least 64 dB | 95.7 | 85.9 | 81.4 | schematic | met |
-| top_plate_parasitic | at most 8 % | 4.12 | 3.24 | 5.35 | schematic | met |
-| hold_droop | at most 0.25 LSB | 4.13e-04 | 8.53e-07 | 0.0973 | schematic | met |
-| junction_forward_bias | at most 300 mV | 216.4 | 236.1 | 275.9 | schematic | met |
-| decision_time_low_cm | at most 2.0 ns | 1.59 | 1.88 | 1.48 | extracted | met |
-| input_noise_low_cm | at most 0.8 mV rms | 0.409 | 0.339 | 0.743 | extracted, .noise estimate | met |
-| offset_shift_floor | at most 1.5 mV | 1.8 | 1.8 | 2.27 | extracted | missed |
-| offset_known_answer | 1.95 to 2.05 mV | 1.99 | 2.03 | 1.99 | extracted | met |
+| sampler_sndr | at least 64 dB | 81.3 | 82 | 76 | schematic | met |
+| top_plate_parasitic | at most 8 % | 4.12 | 3.23 | 5.35 | schematic | met |
+| hold_droop | at most 0.25 LSB | 4.93e-04 | 1.41e-05 | 0.109 | schematic | met |
+| junction_forward_bias | at most 300 mV | 241.1 | 265.0 | 275.5 | schematic | met |
+| decision_time_low_cm | at most 2.0 ns | 1.55 | 1.83 | 1.44 | extracted | met |
+| input_noise_low_cm | at most 0.8 mV rms | 0.411 | 0.341 | 0.755 | extracted, .noise estimate | met |
+| offset_shift_floor | at most 1.5 mV | 1.6 | 1.84 | 1.64 | extracted | missed |
+| offset_known_answer | 1.95 to 2.05 mV | 2.03 | 1.99 | 1.99 | extracted | met |
 | unresolved_q_at_rail | at most 0.16 V | 2.22e-16 | 0 | 1.00e-06 | extracted | met |
-| switch_stress | at most 1.98 V | 1.86 | 1.87 | 2.03 | schematic | missed |
+| switch_stress | at most 1.98 V | 1.74 | 1.6 | 1.87 | schematic | met |
+| switch_stress_5v | at most 5.0 V | 3.02 | 2.91 | 3.12 | schematic | met |
 | no_clipping_near_full_scale | at most 0 | 0 | 0 | 0 | mixed | met |
-| held_common_mode | at most 2 mV | 0.0109 | 8.30e-03 | 0.0142 | extracted | met |
-| held_common_mode_offset | at most 2 mV | 0.118 | 0.051 | 0.188 | extracted | met |
-| pregain | at least 1.2 | 2.17 | 3.16 | 1.5 | extracted | met |
-| pair_saturation | at least -0.2 V | -0.0805 | -0.0777 | -0.131 | extracted | met |
-| bias_startup | at most 100 ns | 46.6 | 73.3 | 25.8 | extracted | met |
-| bias_startup_level | at most 3 mV | 6.38e-04 | 3.45e-05 | 1.78e-04 | extracted | met |
-| bias_startup_off | at most 0.1 V | 4.53e-04 | 7.79e-05 | 1.25e-03 | extracted | met |
+| array_area_law | 0.8 to 1.2 | 1.03 |  |  | array_mismatch | met |
+| held_common_mode | at most 2 mV | 0.0135 | 0.0102 | 0.0178 | extracted | met |
+| held_common_mode_offset | at most 2 mV | 0.121 | 0.0528 | 0.192 | extracted | met |
+| held_common_mode_model | at most 2 mV | 0.122 | 0.055 | 0.193 | model | met |
+| held_common_mode_conversion | at most 2 mV | 0.0133 | 0.0103 | 0.0177 | bias_conversion | met |
+| pregain | at least 1.2 | 1.81 | 2.76 | 1.23 | extracted | met |
+| pair_saturation | at least -0.2 V | -0.0856 | -0.085 | -0.134 | extracted | met |
+| bias_startup | at most 100 ns | 46.6 | 74.2 | 26.4 | extracted | met |
+| bias_startup_level | at most 3 mV | 6.35e-04 | 6.36e-05 | 1.81e-04 | extracted | met |
+| bias_startup_off | at most 0.1 V | 3.36e-04 | 3.99e-07 | 1.08e-03 | extracted | met |
+| bias_spread | at most 2 mV | 0.317 | 1.31 | 0.19 | bias_conversion | met |
 <!-- END rows -->
 
 The stretch rows gate nothing.
@@ -110,8 +115,8 @@ The stretch rows gate nothing.
 <!-- BEGIN stretch: written by doc/datasheet.py from a sign-off run; edit the script, not the table -->
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| decision_time_stretch | at most 1.0 ns | 1.58 | 1.88 | 1.47 | extracted | missed (stretch) |
-| sndr_stretch | at least 58 dB | 49.5 | 50.2 | 49.1 | model | missed (stretch) |
+| decision_time_stretch | at most 1.0 ns | 1.54 | 1.83 | 1.43 | extracted | missed (stretch) |
+| sndr_stretch | at least 58 dB | 58.5 | 57.4 | 56.5 | model | missed (stretch) |
 <!-- END stretch -->
 
 ## Converter at each corner
@@ -130,15 +135,15 @@ model's SNDR is then set mostly by quantisation and the comparator's noise at th
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
 | offset at midscale, LSB | -0.5 | -0.5 | -0.5 | mixed |
-| gain error over the eight DC levels, % | -1.45 | -2.12 | -0.67 | mixed |
-| power at the DC levels, mW | 0.174 | 0.137 | 0.252 | mixed |
+| gain error over the eight DC levels, % | -1.67 | -2.12 | -0.67 | mixed |
+| power at the DC levels, mW | 0.186 | 0.148 | 0.262 | mixed |
 | of which from vref, uW | 5.9 | 7.5 | 4.5 | mixed |
-| model SNDR, median of the samples, dB | 54.8 | 55.3 | 53.5 | model |
-| model SNDR, worst sample, dB | 49.5 | 50.2 | 49.1 | model |
-| model SFDR, worst sample, dB | 54.1 | 54.3 | 54.2 | model |
-| model ENOB, worst sample, bits | 7.94 | 8.05 | 7.86 | model |
-| Walden figure of merit, fJ a step | 77.4 | 57.6 | 129.9 | mixed and model |
-| Schreier figure of merit, dB | 156.4 | 157.9 | 153.5 | mixed and model |
+| model SNDR, median of the samples, dB | 58.8 | 59 | 56.9 | model |
+| model SNDR, worst sample, dB | 58.5 | 57.4 | 56.5 | model |
+| model SFDR, worst sample, dB | 73.1 | 65.6 | 68.5 | model |
+| model ENOB, worst sample, bits | 9.43 | 9.24 | 9.1 | model |
+| Walden figure of merit, fJ a step | 52.1 | 40.7 | 91.8 | mixed and model |
+| Schreier figure of merit, dB | 160.1 | 161.3 | 156.7 | mixed and model |
 <!-- END converter -->
 
 The kit has two model libraries, and their MIM mismatch differs. signoff simulates the combined
@@ -148,6 +153,10 @@ step errors by the ratio of the two and runs the model's record again, with ever
 as measured, as a sensitivity of the SNDR to that law.
 
 <!-- BEGIN sensitivity: written by doc/datasheet.py from a sign-off run; edit the script, not the table -->
+| model SNDR with step errors times 7.03, dB | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| median of the samples | 50 | 51.2 | 49.1 |
+| worst sample | 48.2 | 49.2 | 48 |
 <!-- END sensitivity -->
 
 ## Error budget
@@ -160,14 +169,14 @@ steps. It is compared with the model's SNDR of the same sample.
 | contributor, mV rms | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | quantisation | 0.677 | 0.677 | 0.677 |
-| comparator noise | 0.421 | 0.328 | 0.767 |
-| offset shift | 9.41e-03 | 0.0166 | 0.0167 |
-| dac mismatch | 0.836 | 0.836 | 0.836 |
+| comparator noise | 0.381 | 0.295 | 0.722 |
+| offset shift | 0.0395 | 0.0369 | 0.0468 |
+| dac mismatch | 0.119 | 0.119 | 0.119 |
 | ktc | 0.0795 | 0.0615 | 0.103 |
-| sampler distortion | 0.0124 | 0.0383 | 0.0646 |
-| hold droop | 5.58e-04 | 1.15e-06 | 0.132 |
-| budget SNDR, dB | 56.3 | 56.5 | 55.1 |
-| model SNDR of the same sample, dB | 54.3 | 54.8 | 52.3 |
+| sampler distortion | 0.0653 | 0.06 | 0.119 |
+| hold droop | 6.67e-04 | 1.91e-05 | 0.148 |
+| budget SNDR, dB | 59.6 | 60 | 57.4 |
+| model SNDR of the same sample, dB | 58.8 | 59.4 | 56.8 |
 <!-- END budget -->
 
 ## Sampling switch
@@ -176,8 +185,11 @@ The specification names transmission-gate sampling switches. We use a bootstrapp
 instead. A transmission gate at ss_cold and 1.62 V reaches about 2.4 kohm near 0.8 V, where
 neither device has much gate drive, and even with an lvt PMOS and both bodies following the
 input it gave 47 dB of sampler-only SNDR at ss_cold against the 64 dB share of the budget. The
-bootstrapped NMOS holds its gate one supply above the input while tracking, and gives 85.9 dB
-of sampler-only SNDR at ss_cold and 81.4 dB at ff_hot in the run named below (`sampler_sndr`).
+bootstrapped NMOS holds its gate one supply above the input while tracking, and gives 82.0 dB
+of sampler-only SNDR at ss_cold and 76.0 dB at ff_hot in the run named below (`sampler_sndr`).
+Every device of the switch but the main NMOS is one of the kit's 5 V devices, held to its
+5.0 V gate rating (`switch_stress_5v`), so the main NMOS alone is held to 1.98 V
+(`switch_stress`).
 
 ## Untrimmed status
 
@@ -197,5 +209,5 @@ the gain and offset errors, is untrimmed.
 ## Source of the figures
 
 <!-- BEGIN run: written by doc/datasheet.py from a sign-off run; edit the script, not the table -->
-Every figure in the tables above comes from the CI run of commit f603261 on a clean clone, 2026-12-25 (`signoff run signoff/becsar.toml`).
+Every figure in the tables above comes from the CI run of commit 8388e67 on a clean clone, 2026-12-25 (`signoff run signoff/becsar.toml`).
 <!-- END run -->

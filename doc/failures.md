@@ -770,3 +770,24 @@ the sign-off run. Figures on the extracted comparator (`signoff sim signoff/becs
   changed. The 3.2 um row is commit a66b197, and the first two rows are the figures of the
   sections above.
 
+
+## Comparator design targets at the floor (open)
+
+The comparator was given design targets beyond its rows, so that the model's SNDR reaches the
+58 dB stretch row at every corner: floor noise of at most 0.5 mV, a floor shift of at most
+1.5 mV, pregain of at least 1.2 from both polarities, and at most 1.7 ns of decision time at
+ss_cold. Figures of the kept comparator from the CI run of commit 8388e67, tt / ss_cold / ff_hot:
+
+| target | kept | best seen, and where | attempts |
+|---|---|---|---|
+| floor noise, at most 0.5 mV | 0.41 / 0.34 / 0.76 mV | 0.63 mV at ff_hot, 24/0.5 pair (attempt 13) | wider pair 11 to 13, constant-gm reference, mirrored core |
+| floor shift, at most 1.5 mV | 1.60 / 1.84 / 1.64 mV | 1.48 / 1.52 / 1.45 mV, mirrored core without the bias return | attempts 8 to 13, constant-gm reference, mirrored core |
+| pregain, at least 1.2 | 1.81 / 2.76 / 1.23 | met | |
+| decision time at ss_cold, at most 1.7 ns | 1.83 ns | 1.83 ns, kept | window copies of 2.6 to 3.4 um, latch NMOS lvt or three times wider |
+| model SNDR, at least 58 dB | 58.5 / 57.4 / 56.5 dB worst of ten | kept | as above |
+
+Each lever is recorded in its own section above. The floor noise at ff_hot and the floor shift
+both come from the pair leaving saturation at the floor (margin -0.134 V at ff_hot), and the
+constant-gm reference moved the ff_hot overdrive the wrong way. A bias whose current falls with
+mobility, holding the pair's overdrive, has not been tried. The model's worst samples at ff_hot
+lose about 1.5 dB to that noise against the 58 dB stretch row.
