@@ -789,5 +789,6 @@ ss_cold. Figures of the kept comparator from the CI run of commit 8388e67, tt / 
 Each lever is recorded in its own section above. The floor noise at ff_hot and the floor shift
 both come from the pair leaving saturation at the floor (margin -0.134 V at ff_hot), and the
 constant-gm reference moved the ff_hot overdrive the wrong way. A bias whose current falls with
-mobility, holding the pair's overdrive, has not been tried. The model's worst samples at ff_hot
-lose about 1.5 dB to that noise against the 58 dB stretch row.
+mobility, holding the pair's overdrive, has not been tried. The model's worst sample at ff_hot
+reads 1.5 dB under the 58 dB stretch row, and the datasheet's budget puts the comparator's
+noise (0.72 mV) next to quantisation as its largest part.
