@@ -182,6 +182,18 @@ set nmos = ( 0 1 0 1 0 1 1 0 0 1 1 0 1 1 1 )
 set thick = ( 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 )
 let window = time ge 200n
 
+* NODES OF EACH SIDE
+foreach side p n
+  let node_{$side}_vin = v(vin{$side})
+  let node_{$side}_top = v(top{$side})
+  let node_{$side}_sample = v(sample)
+  let node_{$side}_vdd = v(vdd)
+  let node_{$side}_vss = 0*v(vdd)
+  foreach node boost gate pgate bottom ground hold sample_late
+    let node_{$side}_{$node} = v(xswitch{$side}.{$node})
+  end
+end
+
 * BODY JUNCTIONS
 * Forward bias of every junction of those devices, of the p-well to its deep n-well and of the
 * boosted n-well to the substrate. In the array, the driver drains on each bottom plate sit in
@@ -189,22 +201,14 @@ let window = time ge 200n
 let forward_max = 0
 foreach side p n
   let switch_max = 0
-  let node_vin = v(vin{$side})
-  let node_top = v(top{$side})
-  let node_sample = v(sample)
-  let node_vdd = v(vdd)
-  let node_vss = 0*v(vdd)
-  foreach node boost gate pgate bottom ground hold sample_late
-    let node_{$node} = v(xswitch{$side}.{$node})
-  end
   let index = 1
   foreach device $devices
     if $nmos[$&index] = 1
-      let drain = node_{$bodies[$&index]} - node_{$drains[$&index]}
-      let source = node_{$bodies[$&index]} - node_{$sources[$&index]}
+      let drain = node_{$side}_{$bodies[$&index]} - node_{$side}_{$drains[$&index]}
+      let source = node_{$side}_{$bodies[$&index]} - node_{$side}_{$sources[$&index]}
     else
-      let drain = node_{$drains[$&index]} - node_{$bodies[$&index]}
-      let source = node_{$sources[$&index]} - node_{$bodies[$&index]}
+      let drain = node_{$side}_{$drains[$&index]} - node_{$side}_{$bodies[$&index]}
+      let source = node_{$side}_{$sources[$&index]} - node_{$side}_{$bodies[$&index]}
     end
     let junction = vecmax(window*drain)
     let switch_max = 0.5*(switch_max + junction + abs(switch_max - junction))
@@ -212,9 +216,9 @@ foreach side p n
     let switch_max = 0.5*(switch_max + junction + abs(switch_max - junction))
     let index = index + 1
   end
-  let junction = vecmax(window*(node_bottom - node_vdd))
+  let junction = vecmax(window*(node_{$side}_bottom - node_{$side}_vdd))
   let switch_max = 0.5*(switch_max + junction + abs(switch_max - junction))
-  let junction = vecmax(window*(0 - node_boost))
+  let junction = vecmax(window*(0 - node_{$side}_boost))
   let switch_max = 0.5*(switch_max + junction + abs(switch_max - junction))
 
   let array_max = vecmax(window*(v(xdac{$side}.vref_group) - v(vref)))
@@ -245,17 +249,9 @@ foreach device $devices
   let device_max = 0
   set device_at = none
   foreach side p n
-    let node_vin = v(vin{$side})
-    let node_top = v(top{$side})
-    let node_sample = v(sample)
-    let node_vdd = v(vdd)
-    let node_vss = 0*v(vdd)
-    foreach node boost gate pgate bottom ground hold sample_late
-      let node_{$node} = v(xswitch{$side}.{$node})
-    end
-    let drain = node_{$drains[$&index]}
-    let gate = node_{$gates[$&index]}
-    let source = node_{$sources[$&index]}
+    let drain = node_{$side}_{$drains[$&index]}
+    let gate = node_{$side}_{$gates[$&index]}
+    let source = node_{$side}_{$sources[$&index]}
     let peak = vecmax(window*abs(drain - source))
     if peak > device_max
       let device_max = peak
