@@ -190,6 +190,13 @@ def dac_mismatch(unit_sigma, amplitude_dbfs=-1.0, vref=1.2):
     return math.sqrt(variance) * lsb(vref)
 
 
+def _step_errors(steps):
+    """One side's steps against binary weights of their own measured total."""
+    steps = np.array(steps, dtype=float)
+    weights = np.array(WEIGHTS, dtype=float)
+    return steps - weights * steps.sum() / weights.sum()
+
+
 def step_mismatch(values, amplitude_dbfs=-1.0):
     """DAC error of one measured sample, from its steps, over a sine.
 
@@ -200,11 +207,7 @@ def step_mismatch(values, amplitude_dbfs=-1.0):
     """
     values = _checked(values)
     vref = values["vref_v"][0]
-    weights = np.array(WEIGHTS, dtype=float)
-    errors = {}
-    for side in ("p", "n"):
-        steps = np.array(values[f"step_{side}_v"])
-        errors[side] = steps - weights * steps.sum() / weights.sum()
+    errors = {side: _step_errors(values[f"step_{side}_v"]) for side in ("p", "n")}
 
     codes = np.arange(CODES)
     bits = (codes[:, None] >> np.arange(BITS - 1, 0, -1)) & 1
@@ -221,12 +224,10 @@ def scaled_step_errors(values, factor):
     unit sigma, and the total of each side is kept.
     """
     values = _checked(values)
-    weights = np.array(WEIGHTS, dtype=float)
     scaled = dict(values)
     for side in ("p", "n"):
         steps = np.array(values[f"step_{side}_v"])
-        ideal = weights * steps.sum() / weights.sum()
-        scaled[f"step_{side}_v"] = list(ideal + factor * (steps - ideal))
+        scaled[f"step_{side}_v"] = list(steps + (factor - 1) * _step_errors(steps))
     return _checked(scaled)
 
 
