@@ -26,7 +26,7 @@ xmbh bottom ground vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 a
 * the boosted plate, the highest node of the cell.
 xcb boost bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1 m=1 $ 1.8 pF, about ten times the gate node
 xmt boost gate vdd boost sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ recharges the capacitor in hold
-xmg gate pgate boost boost sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 6 um closes the switch fast enough to lift the array's bottom plates 306 mV above vref
+xmg gate pgate boost boost sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ slow close, since 6 um lifted the array's bottom plates 306 mV above vref at ss with 1.98 V and -40 C
 xmin bottom gate vin vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ ties the body to vin while tracking
 xcc bottom vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 mf=1 m=1 $ 133 fF, slows the release of the body
 
