@@ -373,10 +373,10 @@ CI run named in the datasheet.
        sigma, and the datasheet gives the model's SNDR under the older library's 2.87 % as a
        sensitivity. DR8 and doc/failures.md are corrected. With nothing else changed the
        model read 56.62 to 57.38 dB at ff_hot, 58.49 to 59.18 dB at tt and 59.13 to 59.83 dB
-       at ss_cold (ten samples each).
+       at ss_cold (``signoff sim signoff/becsar.toml model --samples 10`` on commit 8299a3b).
      - ``array_mismatch`` reads 1000 copies of the array's MIM lines, and the project row
-       ``array_area_law`` holds every weight to the area law within 0.8 to 1.2 (0.95 to 1.04
-       at tt). The planted fault that drops ``mult`` reads 16.6. The ``sndr`` row with ten
+       ``array_area_law`` holds every weight to the area law within 0.8 to 1.2 (1.03 at tt in
+       the CI run named in the datasheet). The planted fault that drops ``mult`` reads 16.6 (a patched copy of commit 8299a3b at tt). The ``sndr`` row with ten
        samples at each corner.
    * - M2
      - ``pregain`` divided the +1 mV decision alone and printed 1.50 at ff_hot, where the
