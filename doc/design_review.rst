@@ -376,8 +376,9 @@ CI run named in the datasheet.
        at ss_cold (``signoff sim signoff/becsar.toml model --samples 10`` on commit 8299a3b).
      - ``array_mismatch`` reads 1000 copies of the array's MIM lines, and the project row
        ``array_area_law`` holds every weight to the area law within 0.8 to 1.2 (1.03 at tt in
-       the CI run named in the datasheet). The planted fault that drops ``mult`` reads 16.6 (a patched copy of commit 8299a3b at tt). The ``sndr`` row with ten
-       samples at each corner.
+       the CI run named in the datasheet). The planted fault that drops ``mult`` reads 16.6
+       (a patched copy of commit 8299a3b at tt). The ``sndr`` row with ten samples at each
+       corner.
    * - M2
      - ``pregain`` divided the +1 mV decision alone and printed 1.50 at ff_hot, where the
        differential gain was 1.19 to 1.28.
