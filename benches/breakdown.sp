@@ -18,7 +18,7 @@ vinn inn_drive 0 pwl(0 {vcm-vprior/2} {tstep} {vcm-vprior/2} {tstep+100p} {vcm-v
 
 .control
 set num_threads=1
-set root = $ROOT
+setcs root = $ROOT
 
 * DEVICES
 * One device of each matched pair of cmp_core, and the tail. Mismatch is off, and each search

@@ -41,7 +41,7 @@ xstartup 0 0 startup_clk1b startup_clk2b startup_tailgate startup_bias vdd_ramp 
 
 .control
 set num_threads=1
-set root = $ROOT
+setcs root = $ROOT
 source $root/benches/cmp_trim.ngs
 save v(vdd) v(clk) v(q) v(qb) v(inp) v(inn) v(inp_drive) v(inn_drive) v(xdut.clk1b) v(xdut.clk2b)
 + v(xdut.outp) v(xdut.outn) v(xdut.xcore.tail) v(xdut.xcore.sp) v(xdut.xcore.sn)

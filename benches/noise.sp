@@ -30,7 +30,7 @@ rhold_n noise_outn 0 2k noisy=0
 
 .control
 set num_threads=1
-set root = $ROOT
+setcs root = $ROOT
 source $root/benches/cmp_trim.ngs
 save v(vdd) v(xdut.clk1b) v(xdut.clk2b) v(xdut.outp) v(xdut.outn) v(xdut.tailgate) v(xdut.bias)
 

@@ -38,7 +38,7 @@ rtable table_level 0 1meg
 
 .control
 set num_threads=1
-set root = $ROOT
+setcs root = $ROOT
 
 * SEARCH SETUP
 * The 0.6 V searches decide after two idle cycles with en low, as bit 9 does after sampling,
