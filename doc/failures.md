@@ -792,3 +792,11 @@ constant-gm reference moved the ff_hot overdrive the wrong way. A bias whose cur
 mobility, holding the pair's overdrive, has not been tried. The model's worst sample at ff_hot
 reads 1.5 dB under the 58 dB stretch row, and the datasheet's budget puts the comparator's
 noise (0.72 mV) next to quantisation as its largest part.
+
+## Clone path with capitals
+
+A CI run from a fresh clone under `mktemp -d` (a path with capitals) failed every comparator
+bench: `set root = $ROOT` stored the path in lower case, and `source $root/benches/cmp_trim.ngs`
+found no file. Earlier clean-clone runs sat in lower-case paths, so they never showed it.
+Quoting the value does not keep its case either. The decks now use `setcs root = $ROOT`, which
+does.
