@@ -154,7 +154,8 @@ The converter's sign-off took 1629 s of it, of which its five planted faults too
 the three drawn blocks 34 s. Its bench runs add up to 149 CPU minutes, as printed by
 `benches/run_times.py` at the end of CI (each ngspice run is single-threaded, so its wall time
 stands for its CPU time, and the flow runs OpenROAD on two threads). The results above come
-from the same run.
+from the same run. The CI run of commit b631490, from a clone under a `mktemp -d` path, took
+1764 s, exited 0 and gave the same `values.csv` to the digit.
 
 | bench | runs | CPU minutes |
 |---|---|---|
