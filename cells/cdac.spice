@@ -107,8 +107,8 @@ cw_d0 d0 vss 2f $ 20 um of met1 from the logic
 * TRACKING HOLD
 * While tracking, the top plate follows a full-scale input step at about 1.5 V/ns and drags the
 * bottom plates that sit at vref with it. A second lvt PMOS on each of those weights holds them
-* to vref from the rise of sample, so no driver drain rises 300 mV above its vref well. The
-* group weights 16 and 2 track vin instead and have none.
+* to vref from the rise of sample, so no driver drain rises 300 mV above its vref well while
+* the input is tracked. The group weights 16 and 2 track vin instead and have none.
 xs1p sample_b sample vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 100 fF of helper gates within 0.3 ns
 xs1n sample_b sample vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of the p width
 xk8 bottom8 sample_b vref vref sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=18.32 ps=19.48 $ twice the driver, which holds the step to 0.24 V at ss_cold

@@ -165,6 +165,23 @@ def converter_table(spec_folder):
     return lines
 
 
+def offset_note(spec_folder):
+    # The converter's offset on devices without mismatch, against the comparator's untrimmed
+    # offset at 0.6 V over the offset bench's mismatch samples.
+    largest = {}
+    for corner in CORNERS:
+        folders = sorted((spec_folder / "offset").glob(f"{corner}_sample_*"))
+        if not folders:
+            fail(f"no offset sample at {corner}")
+        largest[corner] = max(abs(log_figures(folder / "run.log", ["offset_hi_mv"])["offset_hi_mv"])
+                              for folder in folders)
+    corner = max(largest, key=largest.get)
+    offset_mv = largest[corner]
+    return ["Offset and gain error are for devices without mismatch. The comparator's untrimmed "
+            f"offset at 0.6 V, up to {offset_mv:.1f} mV over the offset bench's samples at {corner}, "
+            f"moves the converter's offset by up to about {offset_mv / (1e3 * budget.lsb()):.0f} LSB."]
+
+
 def budget_table(spec_folder, table):
     # The budget of each corner's first mismatch sample, with the sampler's distortion and droop
     # from the sampler bench at the same corner.
@@ -242,6 +259,7 @@ def main():
         "rows": row_table(specs, table, verdicts, stretch=False),
         "stretch": row_table(specs, table, verdicts, stretch=True),
         "converter": converter_table(spec_folder),
+        "offset": offset_note(spec_folder),
         "budget": budget_table(spec_folder, table),
         "sensitivity": sensitivity_table(spec_folder),
         "run": [f"Every figure in the tables above comes from {run}."],

@@ -81,6 +81,10 @@ dynamic figures and error budget at each corner.
 | bias_spread | at most 2 mV | 0.317 | 1.31 | 0.19 | bias_conversion | met |
 <!-- END rows -->
 
+`junction_forward_bias` is measured on the sampler bench, which sets every bit of one side
+before they clear. In the converter, bottom plates left at vref are pushed above vref when
+the bits clear on the rising edge of `sample`, and the row fails there.
+
 <!-- BEGIN run: written by doc/datasheet.py from a sign-off run; edit the script, not the table -->
 Every figure in the tables above comes from the CI run of commit 8388e67 on a clean clone, 2026-12-25 (`signoff run signoff/becsar.toml`).
 <!-- END run -->

@@ -110,6 +110,10 @@ their attempts.
 | bias_spread | at most 2 mV | 0.317 | 1.31 | 0.19 | bias_conversion | met |
 <!-- END rows -->
 
+`junction_forward_bias` is measured on the sampler bench, which sets every bit of one side
+before they clear. In the converter, bottom plates left at vref are pushed above vref when
+the bits clear on the rising edge of `sample`, and the row fails there.
+
 The stretch rows gate nothing.
 
 <!-- BEGIN stretch: written by doc/datasheet.py from a sign-off run; edit the script, not the table -->
@@ -145,6 +149,9 @@ model's SNDR is then set mostly by quantisation and the comparator's noise at th
 | Walden figure of merit, fJ a step | 52.1 | 40.7 | 91.8 | mixed and model |
 | Schreier figure of merit, dB | 160.1 | 161.3 | 156.7 | mixed and model |
 <!-- END converter -->
+
+<!-- BEGIN offset: written by doc/datasheet.py from a sign-off run; edit the script, not the table -->
+<!-- END offset -->
 
 The kit has two model libraries, and their MIM mismatch differs. signoff simulates the combined
 library, which gives the 1 by 1 um unit a 0.41 % sigma, and the array is designed to it. The
