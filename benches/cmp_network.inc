@@ -28,8 +28,3 @@ rclk clk_source clk 50
 .param idle=0
 ven en_source 0 pwl(0 {vdd*(1-min(idle,1))} {tstart+(max(idle,1)-0.5)*tclk} {vdd*(1-min(idle,1))} {tstart+(max(idle,1)-0.5)*tclk+100p} {vdd})
 ren en_source en 1k
-
-* COMPARATOR
-xdut inp inn clk en q qb vdd 0 comparator
-cflop q 0 2f $ input of the flip-flop that registers q
-cwire_q q 0 3f $ 30 um of met2 from the SR latch to the logic

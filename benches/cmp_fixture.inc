@@ -1,0 +1,2 @@
+.include $ROOT/benches/cmp_network.inc
+.include $ROOT/benches/cmp_dut.inc
