@@ -109,7 +109,8 @@ datasheet:
 # SWEEPS OUTSIDE CI
 # breakdown steps one comparator device's threshold at a time, with mismatch off, and needs
 # the schematic's device names. crossings runs each block's shortest bench at the crossings of
-# the specification's ranges. Each writes one log a run into build/.
+# the specification's ranges, and the offset bench with the first ten seeds at every crossing
+# of supply and temperature with each corner's devices. Each writes one log a run into build/.
 SIGN_CORNERS := tt ss_cold ff_hot
 CROSSINGS    := ss_cold_cap_low ff_hot_cap_high ff_hot_low_supply ss_cold_high_supply
 
@@ -129,6 +130,8 @@ crossings: build
 	  signoff sim benches/extra.toml decision --corner $$corner --at vcm=0.6,0.1,0.015 \
 	    --out $(BUILD)/crossings/decision-$$corner > $(BUILD)/crossings/decision-$$corner.log 2>&1 || exit 1; \
 	done
+	signoff sim $(CONFIG) offset --at vdd=1.62,1.98 --at temp=-40,105 --samples 10 \
+	  --out $(BUILD)/crossings/offset > $(BUILD)/crossings/offset.log 2>&1
 
 # SIGN-OFF
 signoff: build

@@ -431,3 +431,32 @@ Of the lesser observations:
   both outputs near 0.9 V, and the window copy cannot shorten it without losing pregain at
   ff_hot.
 - Each block deck of the model still draws its own mismatch under the sample's seed.
+
+Findings after sign-off
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Offset shift 1.875 mV at ss_cold on a second 30-sample draw.
+     - serious
+     - Three levers tried, none kept. The row stays pending with its best figure.
+     - ``offset_shift_redraw`` at every corner
+   * - N2
+     - Decision time 2.13 ns with slow devices at 1.62 V and 105 C.
+     - serious
+     - Latch NMOS 6/0.2 and a 3 uA bleed, 1.87 ns at the worst crossing.
+     - ``decision_time_crossings`` at every corner
+   * - N3
+     - ``junction_forward_bias`` holds on the sampler bench only, and the converter's offset was
+       given without mismatch.
+     - moderate
+     - The datasheet and README state both, with the comparator's untrimmed offset.
+     - datasheet text

@@ -7,11 +7,11 @@ device cmp_core_pair_near sky130_fd_pr__pfet_01v8_lvt pfetlvt {w 2 l 0.5 nf 1 to
 device cmp_core_pair_far sky130_fd_pr__pfet_01v8_lvt pfetlvt {w 2 l 0.5 nf 1 topc 1 botc 0 gate_to_polycont 0.82}
 device cmp_core_pair_dummy sky130_fd_pr__pfet_01v8_lvt pfetlvt {w 2 l 0.5 nf 1 topc 1 botc 0 gate_to_polycont 1.32}
 device cmp_core_latchp sky130_fd_pr__pfet_01v8_lvt pfetlvt {w 2 l 0.35 nf 16 topc 0 botc 1 viadrn -50 viasrc +30}
-device cmp_core_latchn sky130_fd_pr__nfet_01v8 nfet {w 2 l 0.3 nf 2 topc 1 botc 0 viadrn +40 viasrc -40}
+device cmp_core_latchn sky130_fd_pr__nfet_01v8 nfet {w 3 l 0.2 nf 2 topc 1 botc 0 viadrn +40 viasrc -40}
 device cmp_core_reset sky130_fd_pr__nfet_01v8 nfet {w 1 l 0.15 nf 1 topc 1 botc 0}
 device cmp_core_boost sky130_fd_pr__pfet_01v8 pfet {w 2 l 0.15 nf 8 viadrn -30 viasrc +30}
 device cmp_core_tail sky130_fd_pr__pfet_01v8_lvt pfetlvt {w 3 l 0.5 nf 4 topc 1 botc 0}
-device cmp_core_bleed sky130_fd_pr__pfet_01v8_lvt pfetlvt {w 0.5 l 0.5 nf 1 topc 1 botc 0}
+device cmp_core_bleed sky130_fd_pr__pfet_01v8_lvt pfetlvt {w 0.75 l 0.5 nf 1 topc 1 botc 0}
 
 load cmp_core
 
@@ -51,7 +51,8 @@ proc trackpair {x1 x2 y} {
 
 # ROWS
 # Diffusion edges from the bottom: NMOS up to 0, latch PMOS 1.2 to 3.2, pair and regeneration
-# tails 4.1 to 6.1, tail 8 to 11, bleed 11.9 to 12.4. Gate lines run in the channels between.
+# tails 4.1 to 6.1, tail 8 to 11, bleed 11.9 to 12.65. Gate lines run in the channels between.
+# The rails run along vss_y and vdd_y.
 set latch_x 5.965
 set latchn_x 3.0
 set reset_x 1.0
@@ -65,11 +66,13 @@ set pb 5.1
 set pc 5.75
 set tail_low 8.6
 set tail_high 10.4
+set vss_y -4.3
+set vdd_y 14.0
 
 # LATCH AND RESET
 foreach side {-1 1} {
     place cmp_core_latchp [expr {$latch_x*$side}] 1.2
-    place cmp_core_latchn [expr {$latchn_x*$side}] -2.0
+    place cmp_core_latchn [expr {$latchn_x*$side}] -3.0
     place cmp_core_reset [expr {$reset_x*$side}] -1.0
     place cmp_core_boost [expr {$boost_x*$side}] 4.1
 }
@@ -151,7 +154,7 @@ rect m2 -0.16 6.805 0.86 7.125
 # DUMMIES
 # The outer dummies climb to the rail in metal1. The middle one joins its columns to its gate
 # in local interconnect under the input lines, and its gate to the tail's middle source.
-pair m1 -7.22 4.1 -6.2 13.5
+pair m1 -7.22 4.1 -6.2 $vdd_y
 foreach x {-0.395 0.395} {
     rect li [expr {$x - 0.085}] 5.9 [expr {$x + 0.085}] 7.45
 }
@@ -168,8 +171,8 @@ foreach offset {-1.92 -0.96 0 0.96 1.92} {
     via1pair [expr {$boost_x + $offset}] $pc
 }
 trackpair -12.08 -7.92 $pc
-pair m2 -12.08 $pc -11.76 13.5
-via1pair 11.92 13.5
+pair m2 -12.08 $pc -11.76 $vdd_y
+via1pair 11.92 $vdd_y
 rect m1 -12.7 3.575 12.7 3.895
 pair m1 -12.7 6.305 -8.1 6.625
 pair m1 -12.7 3.575 -12.38 6.625
@@ -205,17 +208,28 @@ via1 -0.3 $l1
 pair m1 0.14 0.675 0.46 [expr {$l3 + 0.16}]
 
 # LATCH NMOS AND RESET
-# Drains join on a track at -0.5 and climb to l0. Sources run straight down to the rail.
+# Drains join on a track at -0.5 and climb to l0. The latch NMOS gates are short enough that the
+# generator contacts them below the row too, so their sources drop to the rail on metal2 over
+# those contacts. The reset sources run straight down in metal1.
 via1pair -3.0 -0.5
 via1pair -1.22 -0.5
 trackpair -3.16 -1.06 -0.5
 pair m2 -3.16 -0.5 -2.84 $l0
 pair m1 -3.455 0.16 -2.545 0.995
 rect m1 -1.2 0.16 1.2 0.48
-foreach x {3.59 2.41} {
-    pair m1 [expr {-$x - 0.115}] -2.6 [expr {-$x + 0.115}] -1.9
+foreach x {3.48 2.52} {
+    via1pair $x -2.0
+    via1pair $x $vss_y
+    pair m2 [expr {-$x - 0.16}] $vss_y [expr {-$x + 0.16}] -2.0
 }
-pair m1 -0.895 -2.6 -0.665 -0.9
+# The left finger of each latch NMOS is contacted below the row, and joins its gate strap
+# above through a metal1 loop on the left of the device.
+foreach x {-3.0 3.0} {
+    rect m1 [expr {$x - 1.05}] -3.39 [expr {$x - 0.1}] -3.16
+    rect m1 [expr {$x - 1.05}] -3.39 [expr {$x - 0.8}] 0.48
+    rect m1 [expr {$x - 1.05}] 0.16 [expr {$x - 0.455}] 0.48
+}
+pair m1 -0.895 $vss_y -0.665 -0.9
 
 # TAIL AND BLEED
 via1pair 0.79 $tail_low
@@ -223,27 +237,27 @@ via1 0 $tail_high
 via1pair 1.58 $tail_high
 track -3.15 3.15 $tail_low
 track -1.74 1.74 $tail_high
-pair m2 -1.74 $tail_high -1.42 13.5
-via1pair 1.58 13.5
+pair m2 -1.74 $tail_high -1.42 $vdd_y
+via1pair 1.58 $vdd_y
 rect m1 -1.415 11.205 1.415 11.525
 
 # The bleed's drain crosses the tail's source track on metal3.
-via1 -0.395 12.15
-via1 0.395 12.15
-rect m2 -0.555 12.15 -0.235 13.5
-via1 -0.395 13.5
-rect m2 0.235 11.7 0.555 12.15
+via1 -0.395 12.275
+via1 0.395 12.275
+rect m2 -0.555 12.275 -0.235 $vdd_y
+via1 -0.395 $vdd_y
+rect m2 0.235 11.7 0.555 12.275
 via2 0.395 11.7 v
 rect m3 0.225 $tail_low 0.565 11.7
 via2 0.395 $tail_low h
-rect m1 -0.35 12.605 0.35 12.925
+rect m1 -0.35 12.855 0.35 13.175
 
 # SUPPLIES
-rect m1 -12.8 13.26 12.8 13.74
-rect m1 -12.8 -2.84 12.8 -2.36
-rect nwell -13.1 0.7 13.1 13.95
-tap_strip 12.7 13.5 nsc nsd
-tap_strip 12.7 -2.6 psc psd
+rect m1 -12.8 [expr {$vdd_y - 0.24}] 12.8 [expr {$vdd_y + 0.24}]
+rect m1 -12.8 [expr {$vss_y - 0.24}] 12.8 [expr {$vss_y + 0.24}]
+rect nwell -13.1 0.7 13.1 [expr {$vdd_y + 0.45}]
+tap_strip 12.7 $vdd_y nsc nsd
+tap_strip 12.7 $vss_y psc psd
 
 # PORTS
 foreach {port layer x1 y1 x2 y2} {
@@ -252,11 +266,11 @@ foreach {port layer x1 y1 x2 y2} {
     clk1b m1 -0.2 0.16 0.2 0.48
     clk2b m1 -0.2 3.575 0.2 3.895
     tailgate m1 -0.2 11.205 0.2 11.525
-    bias m1 -0.2 12.605 0.2 12.925
+    bias m1 -0.2 12.855 0.2 13.175
     outp m1 10.6 0.675 10.98 0.995
     outn m1 -10.98 0.675 -10.6 0.995
-    vdd m1 -12.8 13.26 -12.4 13.74
-    vss m1 -12.8 -2.84 -12.4 -2.36
+    vdd m1 -12.8 13.76 -12.4 14.24
+    vss m1 -12.8 -4.54 -12.4 -4.06
 } {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $port c $layer

@@ -800,3 +800,81 @@ bench: `set root = $ROOT` stored the path in lower case, and `source $root/bench
 found no file. Earlier clean-clone runs sat in lower-case paths, so they never showed it.
 Quoting the value does not keep its case either. The decks now use `setcs root = $ROOT`, which
 does.
+
+## Decision time with slow devices hot at low supply
+
+The sign-off corners pair slow devices with -40 C. With slow devices at 1.62 V and 105 C (the
+passives of ss_cold) the decision time was 2.13 ns at 0.6 V and 0.1 V against 2.0 ns
+(`signoff sim signoff/becsar.toml decision --corner ss_cold --at temp=105`, commit 74b3891).
+No bench had run that crossing before.
+
+- Cause: the tail current is lowest there (35 uA at 0.6 V), so the outputs rise only 0.10 V by
+  the clk2 edge and the pregain falls to 1.32, against 2.76 at ss_cold. After clk2b both
+  outputs sit near 1.0 V, where the 4/0.3 latch NMOS have little overdrive hot, and
+  regeneration from about 2 mV took 0.84 ns to q against 0.63 ns at ss_cold.
+- The lever was found on copies of the extracted deck at that crossing and 0.6 V, with the
+  latch NMOS or the bleed edited in the netlist and everything else as drawn (decision time,
+  then pregain):
+
+  | latch NMOS a side | bleed | decision time | pregain there | lowest pregain at ff_hot | floor shift, samples 14 and 18 of the ss_cold run |
+  |---|---|---|---|---|---|
+  | 4/0.3, as drawn | 0.5 um | 2.13 ns | 1.32 | 1.23 | 1.84 and 1.80 mV |
+  | 8/0.3 | 0.5 um | 1.90 ns | 1.17 | not run | not run |
+  | 12/0.3 | 0.5 um | 1.91 ns | 1.06 | not run | not run |
+  | 4/0.15 | 0.5 um | 1.91 ns | 1.35 | not run | not run |
+  | 6/0.3 | 1 um | 1.96 ns | 1.71 | 1.31 | not run |
+  | 6/0.2 | 0.5 um | 1.86 ns | 1.26 | 1.18 | 1.95 and 1.91 mV |
+  | 6/0.2 | 1 um | 1.85 ns | 1.75 | 1.35 | 1.99 and 2.03 mV |
+  | 6/0.2, kept | 0.75 um | 1.86 ns | 1.55 | 1.27 | 1.95 and 1.99 mV |
+
+- A wider NMOS adds gate load to both outputs and costs pregain, which ff_hot cannot spare. A
+  shorter one at the old area (6/0.2) speeds regeneration at the same matching, and a 3 uA bleed
+  in place of 2 uA wins the pregain back by shortening the time in which the tail node and the
+  latch sources charge before the outputs move. The bleed also pushes the pair further into
+  triode at the floor. With a 1 um bleed the floor shift of sample 18 rose to 2.03 mV, more than
+  a tenth above the pending 1.84 mV, so that version was left out as a failed attempt. 4/0.15
+  halves the NMOS area, and together with the regeneration tails of attempt 1 below it took the
+  worst shift of the second draw at ss_cold from 1.80 to 2.27 mV.
+- Drawn with the 6/0.2 NMOS and the 0.75 um bleed, the worst crossing is 1.87 ns, with slow
+  devices at 1.62 V and 105 C and 0.1 V (`signoff sim signoff/becsar.toml decision noise
+  bias_conversion`). Each latch NMOS has its left finger contacted below the row, because the
+  kit's generator does so below 0.26 um, and a metal1 loop joins it to the gate strap.
+- The floor shift reads two ways. On the same 30 samples as the pending figure (the old
+  extraction with the two sizes edited), the worst floor shift at ss_cold goes from 1.84 to
+  1.99 mV and its sigma from 0.81 to 0.88 mV, within a tenth. The drawing itself extracts its
+  devices in another order, so the same seeds draw other samples, and on those it reads
+  2.23 mV worst with a sigma of 0.96 mV (`signoff sim signoff/becsar.toml offset offset_redraw
+  --corner ss_cold --samples 30`). We keep the change on the paired reading, and the pending
+  list carries the drawn figure.
+
+## Offset shift on a second draw (open)
+
+The 30-sample offset run at ss_cold met the specification's offset shift with 1.29 mV, but
+with the comparator instanced ahead of the fixture's devices each seed draws another sample,
+and that draw gave 1.875 mV on sample 10 (`offset_redraw`). The shift at ss_cold spreads with a
+sigma of 0.60 mV on the first draw and 0.82 mV on the second, so 1.5 mV lies about two sigma
+out and a 30-sample run meets it or not depending on its draw.
+
+- Attribution: on the ten worst samples of the second draw, each device group's mismatch was
+  kept alone, with every other device at `mult=1e8`, which in the combined library scales
+  only the mismatch draw. The regeneration tails gave 0.43 to 1.17 mV of shift, the latch PMOS
+  up to 0.59 mV, the latch NMOS up to 0.43 mV, and the input pair, tail, bleed, reset,
+  `clk2_delay`, `sr_latch` and the fixture each less than 0.13 mV. The regeneration tails lead,
+  as `make breakdown` gives at ss_cold (0.50 mV of a 0.63 mV sigma).
+- The weight of every latch-side device falls as 1/pregain, and the pregain at ss_cold is 2.76
+  at 0.6 V against 3.62 at 0.1 V, because the outputs rise 0.125 V by the clk2 edge at 0.6 V and
+  0.178 V at 0.1 V.
+- Attempts, each on copies of the extracted ss_cold decks of the second draw with sizes edited
+  in the netlist:
+
+  | attempt | change | worst shift at ss_cold, second draw | cause of the miss |
+  |---|---|---|---|
+  | 1 | regeneration tails 32/0.3 a side, four times the area | 1.80 mV (30 samples), sigma 0.82 mV | the larger gates slow the clk2b edge, so the same threshold spread becomes the same skew in time |
+  | 2 | tail, reference diode, window copy, bleed and the reference's other mirrors twice as wide, so the tail runs at a lower overdrive at the same currents | 1.87 mV (ten worst samples) | the pregain at 0.6 V rose only from 2.76 to 2.89, and at 0.1 V from 3.62 to 3.90 |
+  | 3 | bleed 2 um (8 uA) and latch NMOS 8/0.3 | 1.64 mV (ten worst samples), sample 22 up from 1.25 to 1.48 mV | the bleed raises the pregain at both common modes, but the floor shift of sample 22 rose from 2.15 to 2.66 mV |
+
+- Also run: a clk2b driver of twice the width lowered the ten worst samples by about 7 %
+  (sample 10 to 1.72 mV), and the kept comparator of the section above reads as in the pending
+  list. The row stays in the pending list with its best figure. A mend needs the pregain at
+  0.6 V raised to that at 0.1 V without more output rise at the floor, which none of these
+  levers gives.
