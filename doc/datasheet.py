@@ -21,6 +21,7 @@ END = "<!-- END {name} -->"
 SOURCES = {
     "decision": "extracted",
     "offset": "extracted",
+    "offset_redraw": "extracted",
     "noise": "extracted, .noise estimate",
     "sampler": "schematic",
     "dc_codes": "mixed",

@@ -385,7 +385,7 @@ CI run named in the datasheet.
      - serious
      - Pregain is the difference of the two polarities' output differences over the
        difference of their inputs, and the output imbalance is printed on its own.
-     - ``pregain`` at every corner and common mode (1.23 lowest, at ff_hot).
+     - ``pregain`` at every corner and common mode (1.24 lowest, at ff_hot).
    * - M3
      - At ff_hot the pair's margin at the floor was -0.131 V, its overdrive 0.17 to 0.20 V,
        and the floor shift 2.27 mV with 0.74 mV of floor noise.
@@ -394,8 +394,9 @@ CI run named in the datasheet.
        the ff_hot current 2.6 to 4.4 times over ss_cold and lost pregain and start-up. A 24/0.5
        pair missed the specification's offset shift at tt and ss_cold. A mirrored core with the
        pair's dummies in its diffusion missed it at ss_cold once the bias return of M4 was in.
-       None is kept. With the M4 fix the floor shift is 1.60 / 1.84 / 1.64 mV at tt / ss_cold /
-       ff_hot and stays in the pending list, and the floor noise at ff_hot is 0.75 mV.
+       None is kept. With the M4 fix and the N2 sizes the floor shift is 1.84 / 2.23 / 1.84 mV at
+       tt / ss_cold / ff_hot and stays in the pending list, and the floor noise at ff_hot is
+       0.75 mV.
      - ``pair_saturation``, ``pregain``, ``offset_shift_floor`` and ``input_noise_low_cm``
        at every corner on the extracted comparator.
    * - M4
@@ -426,7 +427,7 @@ Of the lesser observations:
   plan describes. A mirrored drawing was made and passed DRC and LVS, but with the bias return
   it missed the offset shift at ss_cold, so the shifted copies stay. The pair's dummies still
   sit in their own diffusions.
-- Through every decision the decision time at ss_cold is 1.83 ns against 2.0 ns. A 1.7 ns
+- Through every decision the decision time at ss_cold is 1.80 ns against 2.0 ns. A 1.7 ns
   target was missed, because most of the time after clk2b is regeneration from 2 to 3 mV with
   both outputs near 0.9 V, and the window copy cannot shorten it without losing pregain at
   ff_hot.
@@ -447,7 +448,8 @@ Findings after sign-off
    * - N1
      - Offset shift 1.875 mV at ss_cold on a second 30-sample draw.
      - serious
-     - Three levers tried, none kept. The row stays pending with its best figure.
+     - Three levers tried, none kept. The new drawing's draws meet the row, with the sigma
+       unchanged.
      - ``offset_shift_redraw`` at every corner
    * - N2
      - Decision time 2.13 ns with slow devices at 1.62 V and 105 C.

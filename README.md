@@ -41,13 +41,13 @@ dynamic figures and error budget at each corner.
 <!-- BEGIN rows: written by doc/datasheet.py from a sign-off run; edit the script, not the table -->
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| decision_time | at most 2.0 ns | 1.54 | 1.83 | 1.43 | extracted | met |
-| offset_shift | at most 1.5 mV | 1.02 | 1.29 | 0.938 | extracted | met |
-| input_noise | at most 0.8 mV rms | 0.314 | 0.23 | 0.573 | extracted, .noise estimate | met |
-| dc_codes | at most 2.0 LSB | 0.857 | 0.714 | 0.571 | mixed | met |
-| sine_tt | at least 55 dB | 60.6 |  |  | mixed | met |
+| decision_time | at most 2.0 ns | 1.36 | 1.8 | 1.26 | extracted | met |
+| offset_shift | at most 1.5 mV | 1.09 | 1.29 | 1.02 | extracted | met |
+| input_noise | at most 0.8 mV rms | 0.321 | 0.24 | 0.573 | extracted, .noise estimate | met |
+| dc_codes | at most 2.0 LSB | 0.857 | 0.429 | 0 | mixed | met |
+| sine_tt | at least 55 dB | 60.1 |  |  | mixed | met |
 | power | at most 0.4 mW | 0.186 |  |  | mixed | met |
-| sndr | at least 55 dB | 58.5 | 57.4 | 56.5 | model | met |
+| sndr | at least 55 dB | 58.7 | 58 | 56.5 | model | met |
 | model_agreement | at most 1.0 LSB | 1 | 1 | 1 | model against mixed | met |
 | logic_bench | at most 0 | 0 |  |  | RTL | met |
 | logic_reset | at most 0 | 0 |  |  | RTL | met |
@@ -60,25 +60,27 @@ dynamic figures and error budget at each corner.
 | top_plate_parasitic | at most 8 % | 4.12 | 3.23 | 5.35 | schematic | met |
 | hold_droop | at most 0.25 LSB | 4.93e-04 | 1.41e-05 | 0.109 | schematic | met |
 | junction_forward_bias | at most 300 mV | 241.1 | 265.0 | 275.5 | schematic | met |
-| decision_time_low_cm | at most 2.0 ns | 1.55 | 1.83 | 1.44 | extracted | met |
-| input_noise_low_cm | at most 0.8 mV rms | 0.411 | 0.341 | 0.755 | extracted, .noise estimate | met |
-| offset_shift_floor | at most 1.5 mV | 1.6 | 1.84 | 1.64 | extracted | missed |
-| offset_known_answer | 1.95 to 2.05 mV | 2.03 | 1.99 | 1.99 | extracted | met |
-| unresolved_q_at_rail | at most 0.16 V | 2.22e-16 | 0 | 1.00e-06 | extracted | met |
+| decision_time_low_cm | at most 2.0 ns | 1.37 | 1.8 | 1.27 | extracted | met |
+| decision_time_crossings | at most 2.0 ns | 1.63 | 1.87 | 1.46 | extracted | met |
+| input_noise_low_cm | at most 0.8 mV rms | 0.427 | 0.365 | 0.754 | extracted, .noise estimate | met |
+| offset_shift_floor | at most 1.5 mV | 1.84 | 2.23 | 1.84 | extracted | missed |
+| offset_shift_redraw | at most 1.5 mV | 1.25 | 1.29 | 1.29 | extracted | met |
+| offset_known_answer | 1.95 to 2.05 mV | 1.99 | 1.99 | 1.99 | extracted | met |
+| unresolved_q_at_rail | at most 0.16 V | 2.22e-16 | 0 | 2.22e-16 | extracted | met |
 | switch_stress | at most 1.98 V | 1.74 | 1.6 | 1.87 | schematic | met |
 | switch_stress_5v | at most 5.0 V | 3.02 | 2.91 | 3.12 | schematic | met |
 | no_clipping_near_full_scale | at most 0 | 0 | 0 | 0 | mixed | met |
 | array_area_law | 0.8 to 1.2 | 1.03 |  |  | array_mismatch | met |
-| held_common_mode | at most 2 mV | 0.0135 | 0.0102 | 0.0178 | extracted | met |
+| held_common_mode | at most 2 mV | 0.0134 | 0.0102 | 0.0178 | extracted | met |
 | held_common_mode_offset | at most 2 mV | 0.121 | 0.0528 | 0.192 | extracted | met |
-| held_common_mode_model | at most 2 mV | 0.122 | 0.055 | 0.193 | model | met |
-| held_common_mode_conversion | at most 2 mV | 0.0133 | 0.0103 | 0.0177 | bias_conversion | met |
-| pregain | at least 1.2 | 1.81 | 2.76 | 1.23 | extracted | met |
-| pair_saturation | at least -0.2 V | -0.0856 | -0.085 | -0.134 | extracted | met |
+| held_common_mode_model | at most 2 mV | 0.123 | 0.055 | 0.194 | model | met |
+| held_common_mode_conversion | at most 2 mV | 0.0136 | 0.0104 | 0.0178 | bias_conversion | met |
+| pregain | at least 1.2 | 1.86 | 2.78 | 1.24 | extracted | met |
+| pair_saturation | at least -0.2 V | -0.0961 | -0.0963 | -0.139 | extracted | met |
 | bias_startup | at most 100 ns | 46.6 | 74.2 | 26.4 | extracted | met |
 | bias_startup_level | at most 3 mV | 6.35e-04 | 6.36e-05 | 1.81e-04 | extracted | met |
-| bias_startup_off | at most 0.1 V | 3.36e-04 | 3.99e-07 | 1.08e-03 | extracted | met |
-| bias_spread | at most 2 mV | 0.317 | 1.31 | 0.19 | bias_conversion | met |
+| bias_startup_off | at most 0.1 V | 3.36e-04 | 4.25e-07 | 1.08e-03 | extracted | met |
+| bias_spread | at most 2 mV | 0.326 | 1.32 | 0.175 | bias_conversion | met |
 <!-- END rows -->
 
 `junction_forward_bias` is measured on the sampler bench, which sets every bit of one side
@@ -86,7 +88,7 @@ before they clear. In the converter, bottom plates left at vref are pushed above
 the bits clear on the rising edge of `sample`, and the row fails there.
 
 <!-- BEGIN run: written by doc/datasheet.py from a sign-off run; edit the script, not the table -->
-Every figure in the tables above comes from the CI run of commit 8388e67 on a clean clone, 2026-12-25 (`signoff run signoff/becsar.toml`).
+Every figure in the tables above comes from the CI run of commit 2160cd0 on a clean clone, 2026-12-27 (`signoff run signoff/becsar.toml`).
 <!-- END run -->
 
 Missed rows stand in `signoff/pending` with their reasons, and `doc/failures.md` keeps the
@@ -101,7 +103,7 @@ extraction at the three corners (`signoff run signoff/NAME.toml`, same CI run).
 | block | area | row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
 | `sr_latch` | 67 um2 | set or reset to q | 0.19 ns | 0.32 ns | 0.13 ns | 0.5 ns |
-| `cmp_core` | 442 um2 | clk1b edge to outputs split by vdd/2 | 1.21 ns | 1.42 ns | 1.19 ns | 1.5 ns |
+| `cmp_core` | 500 um2 | clk1b edge to outputs split by vdd/2 | 1.10 ns | 1.34 ns | 1.04 ns | 1.5 ns |
 | `clk2_delay` | 1493 um2 | integration window | 0.85 ns | 1.07 ns | 0.76 ns | 0.6 to 1.25 ns |
 
 Pictures of the layouts are in `doc/`.
@@ -153,36 +155,39 @@ doc/.
 
 ## CI time
 
-The CI run of commit 8388e67 took 1693 s on an 8-core machine from a clean clone and exited 0.
-The converter's sign-off took 1629 s of it, of which its five planted faults took 472 s, and
-the three drawn blocks 34 s. Its bench runs add up to 149 CPU minutes, as printed by
-`benches/run_times.py` at the end of CI (each ngspice run is single-threaded, so its wall time
-stands for its CPU time, and the flow runs OpenROAD on two threads). The results above come
-from the same run. The CI run of commit b631490, from a clone under a `mktemp -d` path, took
-1764 s, exited 0 and gave the same `values.csv` to the digit.
+The CI run of commit 2160cd0 took 3819 s on an 8-core machine from a clean clone and exited 0.
+The converter's sign-off took 3701 s of it, of which its five planted faults took 898 s, and
+the three drawn blocks 53 s. Its bench runs add up to 360 minutes, as printed by
+`benches/run_times.py` at the end of CI. Each ngspice run is single-threaded, so its wall time
+stands for its CPU time when the machine has a core for it. In this run all eight cores were
+busy throughout, and most benches' runs took 1.5 to 1.9 times as long as in the CI run of commit
+8388e67, whose benches added up to 149 minutes in 1693 s. The results above come from the
+same run.
 
-| bench | runs | CPU minutes |
+| bench | runs | minutes |
 |---|---|---|
-| offset | 96 | 68.2 |
-| model | 30 | 47.1 |
-| sine | 1 | 8.7 |
-| dc_codes | 3 | 7.9 |
-| decision | 12 | 5.8 |
-| bias_conversion | 3 | 3.8 |
-| sampler | 3 | 3.1 |
-| array_mismatch | 2 | 1.8 |
-| flow | 1 | 1.3 |
-| noise | 12 | 0.7 |
+| offset | 96 | 104.8 |
+| offset_redraw | 90 | 97.0 |
+| model | 30 | 78.2 |
+| decision | 36 | 27.5 |
+| sine | 1 | 16.9 |
+| dc_codes | 3 | 14.1 |
+| array_mismatch | 2 | 7.4 |
+| bias_conversion | 3 | 5.9 |
+| sampler | 3 | 5.0 |
+| flow | 1 | 2.1 |
+| noise | 12 | 1.1 |
 | logic | 1 | 0.1 |
-| total | 164 | 148.6 |
+| total | 278 | 360.1 |
 
-A model run takes about 100 s: 19 s for the array bench, 43 s for the four offset searches,
-19 s for the four noise runs and 20 s for the model itself (Icarus, 4098 conversions). A
-`dc_codes` run adds the same block simulations to its transistor run. Extraction splits every
-finger of the drawn blocks into its own device, which makes each comparator run about three
-times slower than on the schematic. On a 2-core machine the whole run is estimated at about
-90 minutes from these CPU minutes, inside the 120 minutes that CI allows, but it was not timed
-there.
+A model run takes about 100 s on an idle core: 19 s for the array bench, 43 s for the four
+offset searches, 19 s for the four noise runs and 20 s for the model itself (Icarus, 4098
+conversions). A `dc_codes` run adds the same block simulations to its transistor run.
+Extraction splits every finger of the drawn blocks into its own device, which makes each
+comparator run about three times slower than on the schematic. The second draw of the offset
+bench and the decision time at every crossing add about 90 and 24 runs to the earlier run's
+164. On a 2-core machine the whole run is estimated at over 120 minutes from these figures,
+beyond what CI allows there, and it was not timed.
 
 ## Tools
 

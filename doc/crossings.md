@@ -3,8 +3,9 @@
 The sign-off corners pair slow devices with cold, low supply and high passives, and fast
 devices with hot, high supply and low passives. We ran each block's shortest bench once at the
 crossings that the specification's ranges allow, with `make crossings` (corners in
-benches/extra.toml). Every figure below comes from that run of 2026-12-25, with `sr_latch`,
-`cmp_core` and `clk2_delay` extracted and the other blocks on the schematic.
+benches/extra.toml), with `sr_latch`, `cmp_core` and `clk2_delay` extracted and the other
+blocks on the schematic. The sampler, array and latch figures come from that run of 2026-12-25,
+and the comparator's from the runs named in its sections.
 
 | crossing | process | supply | temperature | passives |
 |---|---|---|---|---|
@@ -46,22 +47,37 @@ Every step settles well inside the 8.3 ns window.
 | ff_hot_low_supply | 0.212 ns | 80 uV |
 | ss_cold_high_supply | 0.176 ns | 53 uV |
 
-## Comparator (`decision`, at 0.6 V, 0.1 V and 0 V)
+## Comparator decision time at every crossing
+
+The row `decision_time_crossings` runs `decision` at 1.62 and 1.98 V and -40 and 105 C with each
+sign-off corner's devices and passives, at 0.6 V and 0.1 V. The comparator meets its
+decision-time row at every crossing. The slowest is the crossing that the row added, slow
+devices at 1.62 V and 105 C, where the tail current is lowest. Slower of the two common modes,
+from the CI run of commit 2160cd0:
+
+| devices and passives | 1.62 V, -40 C | 1.98 V, -40 C | 1.62 V, 105 C | 1.98 V, 105 C |
+|---|---|---|---|---|
+| tt, nominal | 1.54 ns | 1.14 ns | 1.63 ns | 1.38 ns |
+| ss, high | 1.80 ns | 1.30 ns | 1.87 ns | 1.52 ns |
+| ff, low | 1.33 ns | 1.03 ns | 1.46 ns | 1.26 ns |
+
+Before the latch NMOS and the bleed were resized, slow devices at 1.62 V and 105 C gave 2.13 ns
+(doc/failures.md, "Decision time with slow devices hot at low supply").
+
+## Comparator at the four crossings (`decision`, at 0.6 V, 0.1 V and 15 mV)
 
 | crossing | decision time | lowest pregain | pair margin, worst | t_int | start-up | start-up node |
 |---|---|---|---|---|---|---|
-| ss_cold_cap_low | 1.73 ns | 3.18 | -0.098 V | 1.008 ns | 75 ns | 0.001 V |
-| ff_hot_cap_high | 1.64 ns | 1.62 | -0.122 V | 0.952 ns | 54 ns | 0.335 V, 0.003 V after the fix |
-| ff_hot_low_supply | 1.74 ns | 1.26 | -0.114 V | 0.883 ns | 46 ns | 0.013 V |
-| ss_cold_high_supply | 1.43 ns | 3.49 | -0.075 V | 0.908 ns | 44 ns | 0.015 V |
+| ss_cold_cap_low | 1.68 ns | 2.78 | -0.104 V | 0.987 ns | 65 ns | 0.000 V |
+| ff_hot_cap_high | 1.39 ns | 1.37 | -0.118 V | 0.894 ns | 27 ns | 0.002 V |
+| ff_hot_low_supply | 1.48 ns | 1.12 | -0.113 V | 0.854 ns | 50 ns | 0.000 V |
+| ss_cold_high_supply | 1.31 ns | 2.98 | -0.081 V | 0.862 ns | 47 ns | 0.000 V |
 
-The comparator works at every crossing and meets its decision-time, pregain and pair-margin
-rows. The drawn window lifts the pregain at ff with 1.62 V to 1.26, above the 1.2 row that the
-schematic missed there (finding B1). The start-up node at ff with high passives sat at 0.335 V
-against the 0.1 V of `bias_startup_off`, because the high resistor lowers x and weakens the
-start-up NMOS against its pull-up. A longer pull-up fixed it there but started too slowly at
-ss_cold, so the start-up now lets go on the reference current itself. A quarter copy of the
-reference PMOS lifts a sense node that turns on an NMOS holding the start-up node low. After
-that change the node reads 0.003 V at ff with high passives and 0.00004 V at ss with low
-passives, with start-up in 31 and 64 ns (`decision` at 0.6 V at those two crossings, rerun
-alone). The other columns are from the run before the change.
+These come from `make crossings` on commit 2160cd0 (2026-12-27). The comparator works at every
+crossing and meets its decision-time and pair-margin rows. The pregain misses the project's
+1.2 row at ff with 1.62 V and 105 C, 1.12 at 0.6 V. The row binds at the sign-off corners
+alone, and the miss stands in the pending list. Its cause was not analysed. It read 1.05 there before the latch NMOS and
+the bleed were resized, and 1.26 in the earlier crossing run of 2026-12-25, before the bias
+return of the review's M4 shortened the window.
+
+OFFSET_CROSSINGS

@@ -70,13 +70,13 @@ their attempts.
 <!-- BEGIN rows: written by doc/datasheet.py from a sign-off run; edit the script, not the table -->
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| decision_time | at most 2.0 ns | 1.54 | 1.83 | 1.43 | extracted | met |
-| offset_shift | at most 1.5 mV | 1.02 | 1.29 | 0.938 | extracted | met |
-| input_noise | at most 0.8 mV rms | 0.314 | 0.23 | 0.573 | extracted, .noise estimate | met |
-| dc_codes | at most 2.0 LSB | 0.857 | 0.714 | 0.571 | mixed | met |
-| sine_tt | at least 55 dB | 60.6 |  |  | mixed | met |
+| decision_time | at most 2.0 ns | 1.36 | 1.8 | 1.26 | extracted | met |
+| offset_shift | at most 1.5 mV | 1.09 | 1.29 | 1.02 | extracted | met |
+| input_noise | at most 0.8 mV rms | 0.321 | 0.24 | 0.573 | extracted, .noise estimate | met |
+| dc_codes | at most 2.0 LSB | 0.857 | 0.429 | 0 | mixed | met |
+| sine_tt | at least 55 dB | 60.1 |  |  | mixed | met |
 | power | at most 0.4 mW | 0.186 |  |  | mixed | met |
-| sndr | at least 55 dB | 58.5 | 57.4 | 56.5 | model | met |
+| sndr | at least 55 dB | 58.7 | 58 | 56.5 | model | met |
 | model_agreement | at most 1.0 LSB | 1 | 1 | 1 | model against mixed | met |
 | logic_bench | at most 0 | 0 |  |  | RTL | met |
 | logic_reset | at most 0 | 0 |  |  | RTL | met |
@@ -89,38 +89,46 @@ their attempts.
 | top_plate_parasitic | at most 8 % | 4.12 | 3.23 | 5.35 | schematic | met |
 | hold_droop | at most 0.25 LSB | 4.93e-04 | 1.41e-05 | 0.109 | schematic | met |
 | junction_forward_bias | at most 300 mV | 241.1 | 265.0 | 275.5 | schematic | met |
-| decision_time_low_cm | at most 2.0 ns | 1.55 | 1.83 | 1.44 | extracted | met |
-| input_noise_low_cm | at most 0.8 mV rms | 0.411 | 0.341 | 0.755 | extracted, .noise estimate | met |
-| offset_shift_floor | at most 1.5 mV | 1.6 | 1.84 | 1.64 | extracted | missed |
-| offset_known_answer | 1.95 to 2.05 mV | 2.03 | 1.99 | 1.99 | extracted | met |
-| unresolved_q_at_rail | at most 0.16 V | 2.22e-16 | 0 | 1.00e-06 | extracted | met |
+| decision_time_low_cm | at most 2.0 ns | 1.37 | 1.8 | 1.27 | extracted | met |
+| decision_time_crossings | at most 2.0 ns | 1.63 | 1.87 | 1.46 | extracted | met |
+| input_noise_low_cm | at most 0.8 mV rms | 0.427 | 0.365 | 0.754 | extracted, .noise estimate | met |
+| offset_shift_floor | at most 1.5 mV | 1.84 | 2.23 | 1.84 | extracted | missed |
+| offset_shift_redraw | at most 1.5 mV | 1.25 | 1.29 | 1.29 | extracted | met |
+| offset_known_answer | 1.95 to 2.05 mV | 1.99 | 1.99 | 1.99 | extracted | met |
+| unresolved_q_at_rail | at most 0.16 V | 2.22e-16 | 0 | 2.22e-16 | extracted | met |
 | switch_stress | at most 1.98 V | 1.74 | 1.6 | 1.87 | schematic | met |
 | switch_stress_5v | at most 5.0 V | 3.02 | 2.91 | 3.12 | schematic | met |
 | no_clipping_near_full_scale | at most 0 | 0 | 0 | 0 | mixed | met |
 | array_area_law | 0.8 to 1.2 | 1.03 |  |  | array_mismatch | met |
-| held_common_mode | at most 2 mV | 0.0135 | 0.0102 | 0.0178 | extracted | met |
+| held_common_mode | at most 2 mV | 0.0134 | 0.0102 | 0.0178 | extracted | met |
 | held_common_mode_offset | at most 2 mV | 0.121 | 0.0528 | 0.192 | extracted | met |
-| held_common_mode_model | at most 2 mV | 0.122 | 0.055 | 0.193 | model | met |
-| held_common_mode_conversion | at most 2 mV | 0.0133 | 0.0103 | 0.0177 | bias_conversion | met |
-| pregain | at least 1.2 | 1.81 | 2.76 | 1.23 | extracted | met |
-| pair_saturation | at least -0.2 V | -0.0856 | -0.085 | -0.134 | extracted | met |
+| held_common_mode_model | at most 2 mV | 0.123 | 0.055 | 0.194 | model | met |
+| held_common_mode_conversion | at most 2 mV | 0.0136 | 0.0104 | 0.0178 | bias_conversion | met |
+| pregain | at least 1.2 | 1.86 | 2.78 | 1.24 | extracted | met |
+| pair_saturation | at least -0.2 V | -0.0961 | -0.0963 | -0.139 | extracted | met |
 | bias_startup | at most 100 ns | 46.6 | 74.2 | 26.4 | extracted | met |
 | bias_startup_level | at most 3 mV | 6.35e-04 | 6.36e-05 | 1.81e-04 | extracted | met |
-| bias_startup_off | at most 0.1 V | 3.36e-04 | 3.99e-07 | 1.08e-03 | extracted | met |
-| bias_spread | at most 2 mV | 0.317 | 1.31 | 0.19 | bias_conversion | met |
+| bias_startup_off | at most 0.1 V | 3.36e-04 | 4.25e-07 | 1.08e-03 | extracted | met |
+| bias_spread | at most 2 mV | 0.326 | 1.32 | 0.175 | bias_conversion | met |
 <!-- END rows -->
 
 `junction_forward_bias` is measured on the sampler bench, which sets every bit of one side
 before they clear. In the converter, bottom plates left at vref are pushed above vref when
 the bits clear on the rising edge of `sample`, and the row fails there.
 
+The offset shift spreads over the mismatch samples with a sigma of about 0.6 mV at ss_cold, so
+1.5 mV lies about 2.5 sigma out. `offset_shift` and `offset_shift_redraw` run the same 30 seeds
+in two draws, with the comparator instanced after or ahead of the bench's own devices. Both
+meet the limit in the run named at the end of this sheet, but a further draw of 30 samples
+would miss it about one time in three.
+
 The stretch rows gate nothing.
 
 <!-- BEGIN stretch: written by doc/datasheet.py from a sign-off run; edit the script, not the table -->
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| decision_time_stretch | at most 1.0 ns | 1.54 | 1.83 | 1.43 | extracted | missed (stretch) |
-| sndr_stretch | at least 58 dB | 58.5 | 57.4 | 56.5 | model | missed (stretch) |
+| decision_time_stretch | at most 1.0 ns | 1.36 | 1.8 | 1.26 | extracted | missed (stretch) |
+| sndr_stretch | at least 58 dB | 58.7 | 58 | 56.5 | model | missed (stretch) |
 <!-- END stretch -->
 
 ## Converter at each corner
@@ -139,18 +147,19 @@ model's SNDR is then set mostly by quantisation and the comparator's noise at th
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
 | offset at midscale, LSB | -0.5 | -0.5 | -0.5 | mixed |
-| gain error over the eight DC levels, % | -1.67 | -2.12 | -0.67 | mixed |
-| power at the DC levels, mW | 0.186 | 0.148 | 0.262 | mixed |
+| gain error over the eight DC levels, % | -1.67 | -2.12 | -0.78 | mixed |
+| power at the DC levels, mW | 0.186 | 0.149 | 0.26 | mixed |
 | of which from vref, uW | 5.9 | 7.5 | 4.5 | mixed |
-| model SNDR, median of the samples, dB | 58.8 | 59 | 56.9 | model |
-| model SNDR, worst sample, dB | 58.5 | 57.4 | 56.5 | model |
-| model SFDR, worst sample, dB | 73.1 | 65.6 | 68.5 | model |
-| model ENOB, worst sample, bits | 9.43 | 9.24 | 9.1 | model |
-| Walden figure of merit, fJ a step | 52.1 | 40.7 | 91.8 | mixed and model |
-| Schreier figure of merit, dB | 160.1 | 161.3 | 156.7 | mixed and model |
+| model SNDR, median of the samples, dB | 58.8 | 58.9 | 56.8 | model |
+| model SNDR, worst sample, dB | 58.7 | 58 | 56.5 | model |
+| model SFDR, worst sample, dB | 72.7 | 65.8 | 67.7 | model |
+| model ENOB, worst sample, bits | 9.46 | 9.33 | 9.1 | model |
+| Walden figure of merit, fJ a step | 52.3 | 41.3 | 91.8 | mixed and model |
+| Schreier figure of merit, dB | 160.1 | 161.2 | 156.7 | mixed and model |
 <!-- END converter -->
 
 <!-- BEGIN offset: written by doc/datasheet.py from a sign-off run; edit the script, not the table -->
+Offset and gain error are for devices without mismatch. The comparator's untrimmed offset at 0.6 V, up to 15.1 mV over the offset bench's samples at ff_hot, moves the converter's offset by up to about 6 LSB.
 <!-- END offset -->
 
 The kit has two model libraries, and their MIM mismatch differs. signoff simulates the combined
@@ -162,8 +171,8 @@ as measured, as a sensitivity of the SNDR to that law.
 <!-- BEGIN sensitivity: written by doc/datasheet.py from a sign-off run; edit the script, not the table -->
 | model SNDR with step errors times 7.03, dB | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| median of the samples | 50 | 51.2 | 49.1 |
-| worst sample | 48.2 | 49.2 | 48 |
+| median of the samples | 50.4 | 51.3 | 49.5 |
+| worst sample | 48.8 | 49.6 | 47.8 |
 <!-- END sensitivity -->
 
 ## Error budget
@@ -176,14 +185,14 @@ steps. It is compared with the model's SNDR of the same sample.
 | contributor, mV rms | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | quantisation | 0.677 | 0.677 | 0.677 |
-| comparator noise | 0.381 | 0.295 | 0.722 |
-| offset shift | 0.0395 | 0.0369 | 0.0468 |
+| comparator noise | 0.407 | 0.325 | 0.733 |
+| offset shift | 0.0381 | 0.0318 | 0.081 |
 | dac mismatch | 0.119 | 0.119 | 0.119 |
 | ktc | 0.0795 | 0.0615 | 0.103 |
 | sampler distortion | 0.0653 | 0.06 | 0.119 |
 | hold droop | 6.67e-04 | 1.91e-05 | 0.148 |
-| budget SNDR, dB | 59.6 | 60 | 57.4 |
-| model SNDR of the same sample, dB | 58.8 | 59.4 | 56.8 |
+| budget SNDR, dB | 59.4 | 59.9 | 57.3 |
+| model SNDR of the same sample, dB | 58.8 | 59.3 | 56.6 |
 <!-- END budget -->
 
 ## Sampling switch
@@ -216,5 +225,5 @@ the gain and offset errors, is untrimmed.
 ## Source of the figures
 
 <!-- BEGIN run: written by doc/datasheet.py from a sign-off run; edit the script, not the table -->
-Every figure in the tables above comes from the CI run of commit 8388e67 on a clean clone, 2026-12-25 (`signoff run signoff/becsar.toml`).
+Every figure in the tables above comes from the CI run of commit 2160cd0 on a clean clone, 2026-12-27 (`signoff run signoff/becsar.toml`).
 <!-- END run -->

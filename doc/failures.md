@@ -813,8 +813,7 @@ No bench had run that crossing before.
   outputs sit near 1.0 V, where the 4/0.3 latch NMOS have little overdrive hot, and
   regeneration from about 2 mV took 0.84 ns to q against 0.63 ns at ss_cold.
 - The lever was found on copies of the extracted deck at that crossing and 0.6 V, with the
-  latch NMOS or the bleed edited in the netlist and everything else as drawn (decision time,
-  then pregain):
+  latch NMOS or the bleed edited in the netlist and everything else as drawn:
 
   | latch NMOS a side | bleed | decision time | pregain there | lowest pregain at ff_hot | floor shift, samples 14 and 18 of the ss_cold run |
   |---|---|---|---|---|---|
@@ -860,7 +859,7 @@ out and a 30-sample run meets it or not depending on its draw.
   only the mismatch draw. The regeneration tails gave 0.43 to 1.17 mV of shift, the latch PMOS
   up to 0.59 mV, the latch NMOS up to 0.43 mV, and the input pair, tail, bleed, reset,
   `clk2_delay`, `sr_latch` and the fixture each less than 0.13 mV. The regeneration tails lead,
-  as `make breakdown` gives at ss_cold (0.50 mV of a 0.63 mV sigma).
+  as `make breakdown` gives at ss_cold on the schematic (0.50 mV of a 0.63 mV sigma).
 - The weight of every latch-side device falls as 1/pregain, and the pregain at ss_cold is 2.76
   at 0.6 V against 3.62 at 0.1 V, because the outputs rise 0.125 V by the clk2 edge at 0.6 V and
   0.178 V at 0.1 V.
@@ -869,12 +868,17 @@ out and a 30-sample run meets it or not depending on its draw.
 
   | attempt | change | worst shift at ss_cold, second draw | cause of the miss |
   |---|---|---|---|
-  | 1 | regeneration tails 32/0.3 a side, four times the area | 1.80 mV (30 samples), sigma 0.82 mV | the larger gates slow the clk2b edge, so the same threshold spread becomes the same skew in time |
+  | 1 | regeneration tails 32/0.3 a side, four times the area | 1.80 mV (30 samples), sigma 0.82 mV | most likely the larger gates, which load clk2b (the window grew from 1.18 to 1.22 ns with slow devices hot), so a slower edge turns the smaller threshold spread into a similar skew in time |
   | 2 | tail, reference diode, window copy, bleed and the reference's other mirrors twice as wide, so the tail runs at a lower overdrive at the same currents | 1.87 mV (ten worst samples) | the pregain at 0.6 V rose only from 2.76 to 2.89, and at 0.1 V from 3.62 to 3.90 |
   | 3 | bleed 2 um (8 uA) and latch NMOS 8/0.3 | 1.64 mV (ten worst samples), sample 22 up from 1.25 to 1.48 mV | the bleed raises the pregain at both common modes, but the floor shift of sample 22 rose from 2.15 to 2.66 mV |
 
-- Also run: a clk2b driver of twice the width lowered the ten worst samples by about 7 %
-  (sample 10 to 1.72 mV), and the kept comparator of the section above reads as in the pending
-  list. The row stays in the pending list with its best figure. A mend needs the pregain at
-  0.6 V raised to that at 0.1 V without more output rise at the floor, which none of these
-  levers gives.
+- Also run: the clk2b driver's NMOS at twice the width lowered the ten worst samples by about
+  7 % (sample 10 to 1.72 mV). With both devices of that driver doubled, the larger input loads
+  the chain and the window grows from 1.18 to 1.24 ns with slow devices hot, which costs more
+  decision time than the stronger edge saves (2.17 ns against 2.13 ns).
+- The drawing of the section above extracts its devices in another order, so the same seeds
+  draw other samples. On them both draws meet 1.5 mV at every corner (1.29 mV worst at ss_cold
+  on each), with a sigma of 0.58 and 0.63 mV at ss_cold against 0.60 and 0.82 mV before. The
+  sigma is about what it was on the first draw, so a further draw of 30 samples still misses 1.5 mV about one time in
+  three. A mend needs the pregain at 0.6 V raised to that at 0.1 V without more output rise at
+  the floor, which none of these levers gives.
