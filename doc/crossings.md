@@ -76,8 +76,24 @@ Before the latch NMOS and the bleed were resized, slow devices at 1.62 V and 105
 These come from `make crossings` on commit 2160cd0 (2026-12-27). The comparator works at every
 crossing and meets its decision-time and pair-margin rows. The pregain misses the project's
 1.2 row at ff with 1.62 V and 105 C, 1.12 at 0.6 V. The row binds at the sign-off corners
-alone, and the miss stands in the pending list. Its cause was not analysed. It read 1.05 there before the latch NMOS and
-the bleed were resized, and 1.26 in the earlier crossing run of 2026-12-25, before the bias
-return of the review's M4 shortened the window.
+alone, and the miss stands in the pending list. Its cause was not analysed. It read 1.05
+there before the latch NMOS and the bleed were resized, and 1.26 in the earlier crossing run of
+2026-12-25, before the bias return of the review's M4 shortened the window.
 
-OFFSET_CROSSINGS
+## Comparator offset shift at every crossing (`offset`, ten seeds)
+
+`make crossings` also runs the offset bench at 1.62 and 1.98 V and -40 and 105 C with each
+sign-off corner's devices and passives, with the first ten of the 30 seeds, on commit 2160cd0
+(2026-12-27). Worst shift of the ten samples between 0.6 V and 0.1 V, then to the floor:
+
+| devices and passives | 1.62 V, -40 C | 1.98 V, -40 C | 1.62 V, 105 C | 1.98 V, 105 C |
+|---|---|---|---|---|
+| tt, nominal | 1.02 / 1.37 mV | 0.86 / 1.13 mV | 0.82 / 1.09 mV | 0.63 / 1.13 mV |
+| ss, high | 1.13 / 1.56 mV | 0.90 / 1.25 mV | 0.86 / 1.21 mV | 0.66 / 1.02 mV |
+| ff, low | 0.98 / 1.29 mV | 0.86 / 1.05 mV | 0.74 / 1.45 mV | 0.59 / 1.64 mV |
+
+The specification's offset shift is met on these samples at every crossing, and the shift is
+largest at 1.62 V and -40 C. Ten samples cannot show the worst of 30, and the 30-sample draws
+run at the sign-off corners alone. The floor shift misses 1.5 mV at two crossings, as it does at
+the sign-off corners (pending list). The known-answer check reads 1.99 to 2.03 mV at every
+crossing.
