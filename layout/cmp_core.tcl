@@ -269,11 +269,13 @@ foreach {port layer x1 y1 x2 y2} {
     bias m1 -0.2 12.855 0.2 13.175
     outp m1 10.6 0.675 10.98 0.995
     outn m1 -10.98 0.675 -10.6 0.995
-    vdd m1 -12.8 13.76 -12.4 14.24
-    vss m1 -12.8 -4.54 -12.4 -4.06
 } {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $port c $layer
+}
+foreach {port y} [list vdd $vdd_y vss $vss_y] {
+    box values -12.8um [expr {$y - 0.24}]um -12.4um [expr {$y + 0.24}]um
+    label $port c m1
 }
 
 gds write build/gds/cmp_core.gds
