@@ -25,7 +25,7 @@ setcs root = $ROOT
 * steps that device's delvto by 5 mV. sigma is the kit's threshold sigma of one device, A/sqrt(W L).
 set devices = ( none xinp xlatchpp xlatchnp xresetp xboostp xtail )
 set models = ( none pfet_01v8_lvt pfet_01v8_lvt nfet_01v8 nfet_01v8 pfet_01v8 pfet_01v8_lvt )
-set sigmas_mv = ( 0 4.446 3.254 3.064 8.665 2.673 4.446 )
+set sigmas_mv = ( 0 4.446 3.254 3.064 8.665 3.780 4.446 )
 set range = 0.0125
 set steps = 10
 set range_hit = 0

@@ -25,7 +25,7 @@ xresetp outp clk1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xresetn outn clk1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xresetp
 
 * REGENERATION TAILS
-xboostp sp clk2b vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.80 pd=34.32 ps=42.90 $ gate area for the offset shift, whose threshold weight barely moves with size; short for a fast pull of sp to vdd
-xboostn sn clk2b vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.80 pd=34.32 ps=42.90 $ matches xboostp
+xboostp sp clk2b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.90 pd=18.32 ps=22.90 $ pulls sp to vdd within 50 ps of clk2b
+xboostn sn clk2b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.90 pd=18.32 ps=22.90 $ matches xboostp
 
 .ends cmp_core

@@ -47,7 +47,7 @@ set bare {topc 0 botc 0}
 row_device clk2_pfet_w1_stage $pfet [list w 1 l 0.15 nf 1 viasrc 0 diffcov 40 {*}$bare]
 row_device clk2_pfet_w4_stage $pfet [list w 2 l 0.15 nf 2 viasrc 0 {*}$bare]
 row_device clk2_nfet_w1_stage $nfet [list w 1 l 0.15 nf 1 viasrc 0 diffcov 40 {*}$bare]
-row_device clk2_nfet_w8_stage $nfet [list w 4 l 0.15 nf 2 viasrc 0 {*}$bare]
+row_device clk2_nfet_w4_stage $nfet [list w 2 l 0.15 nf 2 viasrc 0 {*}$bare]
 row_device clk2_nfet_w2 $nfet [list w 2 l 0.15 nf 1 {*}$down]
 row_device clk2_nfet_w4 $nfet [list w 2 l 0.15 nf 2 {*}$down]
 row_device clk2_nfet_w0p42_l1 $nfet [list w 0.42 l 1 nf 1 {*}$down]
@@ -293,7 +293,7 @@ place xdelay2n clk2_nfet_w1_stage lower 41.6
 place xdelay3p clk2_pfet_w1_stage upper 42.6
 place xdelay3n clk2_nfet_w1_stage lower 42.6
 place xdelay4p clk2_pfet_w4_stage upper 43.6
-place xdelay4n clk2_nfet_w8_stage lower 43.6
+place xdelay4n clk2_nfet_w4_stage lower 43.6
 
 place xsensep clk2_pfet_lvt_w1p5_l0p5 upper 46.6
 place xstartkill clk2_nfet_lvt_w1 lower 48.3

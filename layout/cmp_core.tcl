@@ -9,7 +9,7 @@ device cmp_core_pair_dummy sky130_fd_pr__pfet_01v8_lvt pfetlvt {w 2 l 0.5 nf 1 t
 device cmp_core_latchp sky130_fd_pr__pfet_01v8_lvt pfetlvt {w 2 l 0.35 nf 16 topc 0 botc 1 viadrn -50 viasrc +30}
 device cmp_core_latchn sky130_fd_pr__nfet_01v8 nfet {w 3 l 0.2 nf 2 topc 1 botc 0 viadrn +40 viasrc -40}
 device cmp_core_reset sky130_fd_pr__nfet_01v8 nfet {w 1 l 0.15 nf 1 topc 1 botc 0}
-device cmp_core_boost sky130_fd_pr__pfet_01v8 pfet {w 4 l 0.15 nf 8 viadrn -30 viasrc +30}
+device cmp_core_boost sky130_fd_pr__pfet_01v8 pfet {w 2 l 0.15 nf 8 viadrn -30 viasrc +30}
 device cmp_core_tail sky130_fd_pr__pfet_01v8_lvt pfetlvt {w 3 l 0.5 nf 4 topc 1 botc 0}
 device cmp_core_bleed sky130_fd_pr__pfet_01v8_lvt pfetlvt {w 0.75 l 0.5 nf 1 topc 1 botc 0}
 
@@ -50,9 +50,8 @@ proc trackpair {x1 x2 y} {
 }
 
 # ROWS
-# Diffusion edges from the bottom: NMOS up to 0, latch PMOS 1.2 to 3.2, pair 4.1 to 6.1,
-# regeneration tails 4.1 to 8.1, tail 8 to 11, bleed 11.9 to 12.65. Gate lines run in the
-# channels between.
+# Diffusion edges from the bottom: NMOS up to 0, latch PMOS 1.2 to 3.2, pair and regeneration
+# tails 4.1 to 6.1, tail 8 to 11, bleed 11.9 to 12.65. Gate lines run in the channels between.
 # The rails run along vss_y and vdd_y.
 set latch_x 5.965
 set latchn_x 3.0
@@ -65,8 +64,6 @@ set l3 2.89
 set pa 4.45
 set pb 5.1
 set pc 5.75
-set boost_source 7.75
-set boost_gate 8.465
 set tail_low 8.6
 set tail_high 10.4
 set vss_y -4.3
@@ -170,16 +167,15 @@ rect m1 -0.115 7.305 0.115 8.1
 foreach offset {-1.44 -0.48 0.48 1.44} {
     via1pair [expr {$boost_x + $offset}] $pa
 }
-# The sources' metal1 covers the top of each column, where they join the supply track.
 foreach offset {-1.92 -0.96 0 0.96 1.92} {
-    via1pair [expr {$boost_x + $offset}] $boost_source
+    via1pair [expr {$boost_x + $offset}] $pc
 }
-trackpair -12.08 -7.92 $boost_source
-pair m2 -12.08 $boost_source -11.76 $vdd_y
+trackpair -12.08 -7.92 $pc
+pair m2 -12.08 $pc -11.76 $vdd_y
 via1pair 11.92 $vdd_y
 rect m1 -12.7 3.575 12.7 3.895
-pair m1 -12.7 [expr {$boost_gate - 0.16}] -8.1 [expr {$boost_gate + 0.16}]
-pair m1 -12.7 3.575 -12.38 [expr {$boost_gate + 0.16}]
+pair m1 -12.7 6.305 -8.1 6.625
+pair m1 -12.7 3.575 -12.38 6.625
 
 # LATCH PMOS
 # Drains on l0, sources on l2. Columns sit every 0.64 um, sources at both ends. Metal1 covers
