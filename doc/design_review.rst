@@ -448,8 +448,9 @@ Findings after sign-off
    * - N1
      - Offset shift 1.875 mV at ss_cold on a second 30-sample draw.
      - serious
-     - Three levers tried, none kept. The new drawing's draws meet the row, with the sigma
-       unchanged.
+     - Five levers tried, none kept: 32/0.15 regeneration tails cut the sigma from 0.58 to
+       0.45 mV but raised the floor noise at ff_hot past 0.8 mV. The new drawing's draws meet
+       the row.
      - ``offset_shift_redraw`` at every corner
    * - N2
      - Decision time 2.13 ns with slow devices at 1.62 V and 105 C.

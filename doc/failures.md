@@ -879,6 +879,76 @@ out and a 30-sample run meets it or not depending on its draw.
 - The drawing of the section above extracts its devices in another order, so the same seeds
   draw other samples. On them both draws meet 1.5 mV at every corner (1.29 mV worst at ss_cold
   on each), with a sigma of 0.58 and 0.63 mV at ss_cold against 0.60 and 0.82 mV before. The
-  sigma is about what it was on the first draw, so a further draw of 30 samples still misses 1.5 mV about one time in
-  three. A mend needs the pregain at 0.6 V raised to that at 0.1 V without more output rise at
-  the floor, which none of these levers gives.
+  sigma is about what it was on the first draw, so a further draw of 30 samples still misses
+  1.5 mV about one time in three.
+
+### Threshold weights at ss_cold
+
+Each device group's threshold was stepped by 5 mV through a DC source in series with its gates
+on one side, in copies of the extracted nominal ss_cold deck of `offset` (mismatch off), and the
+offset was read at 0.6 V, 0.1 V and the 0 V floor. A weight is the offset per volt of step. A
+group's shift sigma is the change of its weight from 0.6 to 0.1 V, times the kit's threshold
+sigma of one side, times the square root of two. The search resolves 0.039 mV, so each weight
+carries about 0.008 either way.
+
+| group | weight at 0.6 / 0.1 / 0 V | shift sigma |
+|---|---|---|
+| regeneration tails, 16/0.15 | 0.250 / 0.172 / 0.172 | 0.42 mV |
+| latch PMOS, 32/0.35 | 0.211 / 0.281 / 0.391 | 0.32 mV |
+| latch NMOS, 6/0.2 | 0.117 / 0.078 / 0.078 | 0.17 mV |
+| the three together | | 0.555 mV, against 0.583 mV over the 30 samples |
+
+- The regeneration tails' weight falls with the pregain, 2.78 at 0.6 V against 3.58 at 0.1 V.
+  The latch PMOS weight rises at low common mode, where the pair nears triode and passes their
+  threshold into its current split. The two move in opposite ways, so a change of the pregain's
+  common-mode dependence lowers one and raises the other.
+- Attempt 4, not kept: the tail current at ss_cold is 48 uA at 0.1 V and 38 uA at 0.6 V, where
+  the tail has 0.24 V instead of 0.63 V across it. The tail, its mirror diode, xbiasp2, xsensep,
+  the window copy and the bleed went to L = 1 um at twice the width, with the bias kick
+  capacitors scaled until bias stayed within 11 mV of idle. The pregain ratio between 0.6 and
+  0.1 V rose from 0.78 to 0.87, but on the same 30 samples the worst shift at ss_cold went from
+  1.29 to 1.37 mV (sigma 0.583 to 0.573 mV): the latch PMOS weight at 0.6 V fell with the
+  higher pregain, so its change to 0.1 V grew. Four times the gate area on the tail gate also
+  slowed the tail's turn-on, and the decision time rose to 1.99 ns at ss_cold and 2.36 ns with
+  ss devices at 1.62 V and 105 C.
+
+### Attempt 5: larger regeneration tails (not kept)
+
+The tails' weight barely moves with their size, so their share of the shift falls as one over
+the square root of their gate area, as long as the clk2b edge keeps its speed. Variants on
+copies of the extracted decks, with the same draws; the shift sigma sums the three groups with
+each variant's own threshold sigma, and the decision times are at ss_cold and with ss devices
+at 1.62 V and 105 C:
+
+| variant | tails' weight at 0.6 / 0.1 V | shift sigma | decision time |
+|---|---|---|---|
+| 16/0.15 tails, 4/0.15 clk2b driver NMOS and PMOS (kept) | 0.250 / 0.172 | 0.55 mV | 1.80 / 1.87 ns |
+| driver NMOS and PMOS at 8 um, 16/0.15 tails | 0.219 / 0.141 | 0.56 mV | 1.87 / 1.92 ns |
+| 32/0.15 tails, 4 um driver | 0.344 / 0.219 | 0.52 mV | 1.79 / 1.87 ns |
+| 16/0.3 tails, 8 um driver | 0.297 / 0.172 | 0.66 mV | 1.97 / 2.02 ns |
+| 32/0.15 tails, 8 um driver NMOS and PMOS | 0.273 / 0.180 | 0.42 mV | 1.85 / 1.91 ns |
+| 48/0.15 tails, 12 um driver NMOS and PMOS | 0.297 / 0.188 | 0.41 mV | 1.93 / 1.97 ns |
+| 32/0.15 tails, 8 um driver NMOS, 4 um PMOS (drawn) | 0.289 / 0.188 | 0.44 mV | 1.80 / 1.87 ns |
+
+- The driver alone sharpens the edge and lowers both weights, but not their difference. Larger
+  tails alone load a slower edge, and their weight rises by about half.
+- On the edited copies the drawn variant moved every decision time at the 36 decision points
+  by at most 0.02 ns. Drawn (commit ffc3c37), the extraction kept the device order, so the
+  seeds drew the same samples. In its CI run on a clean clone the worst crossing read 1.87 ns,
+  as before, offset_shift read 0.90 / 0.98 / 0.90 mV and
+  offset_shift_redraw 0.94 / 1.06 / 1.09 mV at tt / ss_cold / ff_hot, with a shift sigma of
+  0.45 and 0.48 mV at ss_cold on the two draws (0.58 and 0.63 mV before), and the floor shift
+  1.52 / 1.84 / 1.60 mV.
+- It failed two rows that held before, both at ff_hot: `input_noise_low_cm` read 0.907 mV at
+  the 0 V floor against 0.8 mV (0.754 mV before), and the model's `sndr` 54.55 dB on sample 5
+  against 55 dB (56.5 dB worst before). The noise bench freezes the core at the output level
+  that the transient reaches at the clk2b crossing. The larger tails start to pull sp and sn up
+  earlier in the clk2b edge, so that level at ff_hot and 0 V rose to 0.274 V, against 0.222 V
+  on the same deck with the tails and driver edited back, and the pair sat deeper in triode. On copies of that run's extracted noise deck, 24/0.15 tails
+  gave 0.80 to 0.81 mV, and drivers of 12 to 24 um lengthened the window through the load on the chain
+  and gave 0.88 to 0.99 mV. The design went back to 16/0.15 tails and the 4 um driver.
+- State: the row is met on both draws at every corner, and the sigma is 0.58 / 0.63 mV at
+  ss_cold. Attempt 4 shows that a pregain at 0.6 V closer to that at 0.1 V does not lower the
+  sigma by itself, because the latch PMOS weight then moves the other way. A lever on the regeneration tails has to keep their pull off sp and sn until the
+  clk2b crossing, for example a sharper clk2b edge from a retuned chain, or a later turn-on,
+  and neither was tried.
