@@ -885,8 +885,9 @@ out and a 30-sample run meets it or not depending on its draw.
 ### Threshold weights at ss_cold
 
 Each device group's threshold was stepped by 5 mV through a DC source in series with its gates
-on one side, in copies of the extracted nominal ss_cold deck of `offset` (mismatch off), and the
-offset was read at 0.6 V, 0.1 V and the 0 V floor. A weight is the offset per volt of step. A
+on one side, in copies of the extracted nominal ss_cold deck of `offset` (mismatch off, from
+`signoff sim signoff/becsar.toml offset --corner ss_cold` on commit a807896), and the offset was
+read at 0.6 V, 0.1 V and the 0 V floor. A weight is the offset per volt of step. A
 group's shift sigma is the change of its weight from 0.6 to 0.1 V, times the kit's threshold
 sigma of one side, times the square root of two. The search resolves 0.039 mV, so each weight
 carries about 0.008 either way.
@@ -907,8 +908,10 @@ carries about 0.008 either way.
   the window copy and the bleed went to L = 1 um at twice the width, with the bias kick
   capacitors scaled until bias stayed within 11 mV of idle. The pregain ratio between 0.6 and
   0.1 V rose from 0.78 to 0.87, but on the same 30 samples the worst shift at ss_cold went from
-  1.29 to 1.37 mV (sigma 0.583 to 0.573 mV): the latch PMOS weight at 0.6 V fell with the
-  higher pregain, so its change to 0.1 V grew. Four times the gate area on the tail gate also
+  1.29 to 1.37 mV (sigma 0.583 to 0.573 mV). The same weight steps on that copy give the
+  tails 0.156 / 0.117 and the latch PMOS 0.164 / 0.273 at 0.6 / 0.1 V: the latch PMOS weight at
+  0.6 V fell with the higher pregain, so its share rose from 0.32 to 0.50 mV while the tails'
+  fell from 0.42 to 0.21 mV. Four times the gate area on the tail gate also
   slowed the tail's turn-on, and the decision time rose to 1.99 ns at ss_cold and 2.36 ns with
   ss devices at 1.62 V and 105 C.
 
@@ -939,16 +942,18 @@ at 1.62 V and 105 C:
   offset_shift_redraw 0.94 / 1.06 / 1.09 mV at tt / ss_cold / ff_hot, with a shift sigma of
   0.45 and 0.48 mV at ss_cold on the two draws (0.58 and 0.63 mV before), and the floor shift
   1.52 / 1.84 / 1.60 mV.
-- It failed two rows that held before, both at ff_hot: `input_noise_low_cm` read 0.907 mV at
-  the 0 V floor against 0.8 mV (0.754 mV before), and the model's `sndr` 54.55 dB on sample 5
-  against 55 dB (56.5 dB worst before). The noise bench freezes the core at the output level
-  that the transient reaches at the clk2b crossing. The larger tails start to pull sp and sn up
-  earlier in the clk2b edge, so that level at ff_hot and 0 V rose to 0.274 V, against 0.222 V
-  on the same deck with the tails and driver edited back, and the pair sat deeper in triode. On copies of that run's extracted noise deck, 24/0.15 tails
-  gave 0.80 to 0.81 mV, and drivers of 12 to 24 um lengthened the window through the load on the chain
-  and gave 0.88 to 0.99 mV. The design went back to 16/0.15 tails and the 4 um driver.
+- It failed two rows that held before, both at ff_hot: `input_noise_low_cm` read 0.907 mV at the
+  0 V floor against 0.8 mV, and the model's `sndr` 54.55 dB on sample 5 against 55 dB (0.754 mV
+  and 56.5 dB worst in the CI run of commit 2160cd0). The noise bench freezes the core at the
+  output level that the transient reaches at the clk2b crossing. The larger tails start to pull
+  sp and sn up earlier in the clk2b edge, so that level at ff_hot and 0 V rose to 0.274 V,
+  against 0.222 V on the same deck with the tails and driver edited back, and the pair sat
+  deeper in triode. On copies of that run's extracted noise deck, 24/0.15 tails gave 0.80 to
+  0.81 mV, and drivers of 12 to 24 um lengthened the window through the load on the chain and
+  gave 0.88 to 0.99 mV. The design went back to 16/0.15 tails and the 4 um driver.
 - State: the row is met on both draws at every corner, and the sigma is 0.58 / 0.63 mV at
   ss_cold. Attempt 4 shows that a pregain at 0.6 V closer to that at 0.1 V does not lower the
-  sigma by itself, because the latch PMOS weight then moves the other way. A lever on the regeneration tails has to keep their pull off sp and sn until the
-  clk2b crossing, for example a sharper clk2b edge from a retuned chain, or a later turn-on,
-  and neither was tried.
+  sigma by itself, because the latch PMOS weight then moves the other way. A lever on the
+  regeneration tails has to keep their pull off sp and sn until the clk2b crossing, for
+  example a sharper clk2b edge from a retuned chain, or a later turn-on, and neither was
+  tried.
